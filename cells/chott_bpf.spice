@@ -1,0 +1,78 @@
+* chott_bpf -- block 3: two-stage Miller OTA with replica-biased pseudo-resistors
+* The pseudo-resistors are lvt PMOS stacks whose gate follows a replica diode carrying
+* 0.1 nA from VCM, so their conductance is set by a current ratio and not by leakage:
+* fL stays near 3 to 8 Hz at tt and ss_cold. Each stack sits in its own well, tied to its
+* middle node: a well on BPO put the VN diffusion's junction (0.8 fF) beside C2.
+.subckt chott_bpf VDD VSS VCM VN VP BPO VBP
+
+* FIRST STAGE
+* tail: 50 mirror units, 1 uA; a single long-L device leaves 0.5 V headroom at ss_cold
+XMT   cs   VBP VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 m=50 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* input pair: lvt, well on cs; 12.5 nA/um at L = 4 is weak inversion (gm/ID 17 /V,
+* tables/gmid_pfet_01v8_lvt.txt); L = 2 had gds 0.25 uS and left A0 at 80 dB
+XMP1  o1n  VN  cs  cs  sky130_fd_pr__pfet_01v8_lvt W=40 L=4 nf=8 ad=10 as=10.4 pd=4 ps=14.2
+XMP2  o1   VP  cs  cs  sky130_fd_pr__pfet_01v8_lvt W=40 L=4 nf=8 ad=10 as=10.4 pd=4 ps=14.2
+* load mirror: L = 8 at 125 nA/um (gm/ID 16 /V), the driver's unit
+XMN1  o1n  o1n VSS VSS sky130_fd_pr__nfet_01v8     W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2  o1   o1n VSS VSS sky130_fd_pr__nfet_01v8     W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* SECOND STAGE
+* driver: three load units at 1.5 uA, the load's current density, so o1 rests at the
+* load's VGS and the stage has no systematic offset
+XMN3  d2   o1  VSS VSS sky130_fd_pr__nfet_01v8     W=4 L=8 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* NMOS cascode lifts the stage's output resistance; W = 24 keeps its VGS low
+XMN4  BPO  vbn d2  VSS sky130_fd_pr__nfet_01v8     W=4 L=1 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cascoded current source: 75 mirror units, 1.5 uA, lvt cascode at VBP as in block 1
+XMS   s2   VBP VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 m=75 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSC  BPO  VBP s2  VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 m=75 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Miller capacitor: 0.3 pF sets GBW ~ 2.6 MHz with the pair's 8.5 uS, fH ~ 30 kHz
+XCC   o1   BPO sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+
+* CASCODE BIAS
+* five mirror units, 100 nA, into a W/L 0.01 diode (four L = 10 units in series):
+* vbn ~ 0.8 V leaves the driver 0.2 V above its Vdsat
+XMBN  vbn  VBP VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 m=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMBD1 vbn  vbn nb  VSS sky130_fd_pr__nfet_01v8     W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMBD2 nb   vbn nc  VSS sky130_fd_pr__nfet_01v8     W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMBD3 nc   vbn nd2 VSS sky130_fd_pr__nfet_01v8     W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMBD4 nd2  vbn VSS VSS sky130_fd_pr__nfet_01v8     W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* PSEUDO-RESISTOR BIAS
+* 10 nA: two mirror units in series
+XMB1  b1   VBP VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMB2  nd   VBP b1  VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 1:100 down to 0.1 nA: ten units in parallel against ten in series
+XMND  nd   nd  VSS VSS sky130_fd_pr__nfet_01v8     W=1 L=10 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMK1  vg   nd  k1  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMK2  k1   nd  k2  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMK3  k2   nd  k3  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMK4  k3   nd  k4  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMK5  k4   nd  k5  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMK6  k5   nd  k6  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMK7  k6   nd  k7  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMK8  k7   nd  k8  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMK9  k8   nd  k9  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMK10 k9   nd  VSS VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* replica: W/L 20 in deep weak inversion, source and well on VCM
+XMR   vg   vg  VCM VCM sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+
+* PSEUDO-RESISTORS
+* seven lvt units W=0.42 L=10 in series act as one W/L = 0.006 device: 1/3300 of the
+* replica by size, ~0.1 pA forward current at tt (narrow devices conduct more),
+* ~0.3 TOhm, fL ~ 7 Hz with C2
+XMF1  VN   vg  f1  f4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMF2  f1   vg  f2  f4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMF3  f2   vg  f3  f4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMF4  f3   vg  f4  f4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMF5  f4   vg  f5  f4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMF6  f5   vg  f6  f4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMF7  f6   vg  BPO f4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the same stack on the + side
+XMG1  VP   vg  g1  g4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMG2  g1   vg  g2  g4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMG3  g2   vg  g3  g4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMG4  g3   vg  g4  g4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMG5  g4   vg  g5  g4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMG6  g5   vg  g6  g4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMG7  g6   vg  VCM g4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends chott_bpf

@@ -1,0 +1,179 @@
+"""Trim bench: the production trim, then the 0.5 K tone at 1 kHz, in one ngspice session."""
+import math
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+from chott import lockin, trim
+from chott.spice import Session, SpiceError
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLE = ROOT / "chott" / "gain_table.csv"
+CURVATURE = ROOT / "chott" / "curvature.toml"
+SENSOR = "@m.xchott.xchannel.xsense.xm1.msky130_fd_pr__nfet_01v8"
+TONE_K = 0.5
+TONE_HZ = 1000.0
+TILE_DROP_V = 1e-3   # tile ground 1 mV above VSS at T2 only: the Kelvin reading must cancel it
+SETTLE_S = 4e-3
+STOP_S = 14e-3
+STEP_S = 2e-6
+
+DECK = """* trim -- production trim, then the 0.5 K tone at 1 kHz
+.include {header}
+.include {netlist}
+.include {root}/cells/chott.spice
+.option gmin=1e-15
+.param code=0 sel=0
+.include {root}/benches/sources.inc
+Xchott vdd 0 iref vcm sens_s sens_ref d5 d4 d3 d2 d1 d0 sel out chott
+Vtile sens_ref 0 dc 0
+Vtone sens_s sens_ref dc 0 sin(0 0 {tone_hz})
+.end
+"""
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"trim bench: {name} is not set; run it through signoff")
+    return value
+
+
+def set_code(session, code, select):
+    for bit in range(6):
+        level = float(os.environ["SIGNOFF_VDD"]) * ((code >> bit) & 1)
+        session.command(f"alter vd{bit} dc = {level}")
+    session.command(f"alter vsel dc = {float(os.environ['SIGNOFF_VDD']) * select}")
+
+
+def reading(session):
+    out = session.vector("v(out)")
+    ref = session.vector("v(sens_ref)")
+    return [trim.sense_reading(o, r) for o, r in zip(out, ref)]
+
+
+def sensor_st(session, t):
+    """Sensor-only ST at t: dV/dT of SENSE less r_sense x dI/dT of the sensor current."""
+    session.command(f"option temp={t}")
+    session.command(f"save all {SENSOR}[id]")
+    session.command(f"dc temp {t - 1} {t + 1} 1")
+    sense = [s - r for s, r in zip(session.vector("v(xchott.xchannel.sense)"), session.vector("v(sens_s)"))]
+    current = session.vector(f"{SENSOR}[id]")
+    whole = reading(session)
+    session.command("op")
+    r_sense = 1.0 / (session.value(f"{SENSOR}[gm]") + session.value(f"{SENSOR}[gds]"))
+    st_sensor = (sense[2] - sense[0]) / 2.0 - r_sense * (current[2] - current[0]) / 2.0
+    st_whole = (whole[2] - whole[0]) / 2.0
+    return st_sensor, st_whole, r_sense
+
+
+def tone(session, run, code, st_sensor, t, record=None):
+    """Channel sensitivity in mV/K at t for a 0.5 K tone scaled by the sensor-only ST."""
+    amplitude = TONE_K * abs(st_sensor)
+    set_code(session, code, 1)
+    session.command(f"option temp={t}")
+    session.command(f"alter @vtone[sin] = [ 0 {amplitude!r} {TONE_HZ} ]")
+    session.command(f"tran {STEP_S} {STOP_S} 0 {STEP_S}")
+    session.command("linearize v(out)")
+    time = session.vector("time")
+    out = session.vector("v(out)")
+    window = [index for index, t_s in enumerate(time) if t_s >= SETTLE_S]
+    result = lockin.demodulate([time[i] for i in window], [out[i] for i in window], TONE_HZ)
+    if record:
+        with open(run / record, "w") as output:
+            output.write("time_s,out_v\n")
+            output.writelines(f"{t_s!r},{v!r}\n" for t_s, v in zip(time, out))
+    print(f"tone at {t:g} C scaled by the sensor-only ST: {1000 * amplitude:.4f} mV "
+          f"= {TONE_K} K x {1000 * abs(st_sensor):.4f} mV/K, in series with SENS_S")
+    return 1000 * result.amplitude / TONE_K, result.cycles
+
+
+def tester_reads(session):
+    """V(OUT) - V(SENS_REF) with SEL = 0 at T1 and T2, the tile ground 1 mV up at T2."""
+    set_code(session, 0, 0)
+    session.command(f"dc temp {trim.T1_C} {trim.T2_C} {trim.T2_C - trim.T1_C}")
+    v1 = reading(session)[0]
+    session.command(f"alter vtile dc = {TILE_DROP_V}")
+    session.command(f"dc temp {trim.T1_C} {trim.T2_C} {trim.T2_C - trim.T1_C}")
+    v2 = reading(session)[-1]
+    session.command("alter vtile dc = 0")
+    return v1, v2
+
+
+def start(run, header, netlist):
+    run.mkdir(parents=True, exist_ok=True)
+    (run / ".spiceinit").write_text(SPICEINIT)
+    deck = run / "trim.sp"
+    deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, tone_hz=TONE_HZ))
+    os.chdir(run)
+    session = Session(run / "ngspice.log")
+    session.source(deck)
+    return session
+
+
+def report(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise SystemExit(f"trim bench: {name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+
+def main(band=False):
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    run = Path(environment("SIGNOFF_DIR"))
+    t_op = float(environment("SIGNOFF_TEMP"))
+    environment("SIGNOFF_VDD")
+
+    table = trim.load_table(TABLE)
+    k = tomllib.loads(CURVATURE.read_text())["k_v_per_k2"]
+    session = start(run, header, netlist)
+    v1, v2 = tester_reads(session)
+    figures = {"v1_mv": 1000 * v1, "v2_mv": 1000 * v2}
+
+    if band:
+        # one code held over the whole 0..70 C band, checked at both edges
+        (edges, code, predicted_worst), = trim.band_codes(trim.T1_C, v1, trim.T2_C, v2, k, table)
+        worst = 0.0
+        for edge in edges:
+            st_sensor, _, _ = sensor_st(session, edge)
+            sens, _ = tone(session, run, code, st_sensor, edge)
+            figures[f"sens_{edge:g}c_mv_per_k"] = sens
+            worst = max(worst, abs(sens / trim.TARGET_MV_PER_K - 1))
+        figures["code"] = code
+        figures["band_predicted_pct"] = 100 * predicted_worst
+        figures["band_worst_pct"] = 100 * worst
+        session.close()
+        report(figures)
+        return
+
+    result = trim.trim(trim.T1_C, v1, trim.T2_C, v2, t_op, k, table)
+    st_sensor, st_whole, r_sense = sensor_st(session, t_op)
+    bpo_vcm_mv = 1000 * (session.value("v(xchott.xchannel.bpo)") - session.value("v(vcm)"))
+    sens, cycles = tone(session, run, result.code, st_sensor, t_op, record="tone.csv")
+    session.close()
+    figures.update({
+        "chord_mv_per_k": -1000 * result.chord_v_per_k,
+        "local_mv_per_k": -1000 * result.local_v_per_k,
+        "st_whole_mv_per_k": -1000 * st_whole,
+        "st_sensor_mv_per_k": -1000 * st_sensor,
+        "r_sense_mohm": r_sense / 1e6,
+        "code": result.code,
+        "predicted_mv_per_k": result.predicted_mv_per_k,
+        "tone_k": TONE_K,
+        "tone_cycles": cycles,
+        "bpo_vcm_mv": bpo_vcm_mv,
+        "sens_mv_per_k": sens,
+    })
+    report(figures)
+
+
+if __name__ == "__main__":
+    try:
+        main(band="--band" in sys.argv[1:])
+    except (SpiceError, trim.TrimError, lockin.LockinError) as error:
+        print(f"trim bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
