@@ -1,8 +1,11 @@
 * chott_bpf -- block 3: two-stage Miller OTA with replica-biased pseudo-resistors
-* The pseudo-resistors are lvt PMOS stacks whose gate follows a replica diode carrying
-* 0.1 nA from VCM, so their conductance is set by a current ratio and not by leakage:
-* fL stays near 3 to 8 Hz at tt and ss_cold. Each stack sits in its own well, tied to its
-* middle node: a well on BPO put the VN diffusion's junction (0.8 fF) beside C2.
+* The pseudo-resistors are lvt PMOS stacks whose gate follows a replica carrying 0.1 nA
+* from VCM, so their conductance is set by a current ratio and not by leakage: fL is 2 to
+* 9 Hz over the corners. The replica is not a diode: at ff_hot the lvt device needs
+* under 0 V of VSG for 0.1 nA and a diode would leave saturation, so a common-gate loop
+* holds its drain near 0.17 V and moves the gate instead. Each stack sits in its own
+* well, tied to its middle node: a well on BPO put the VN diffusion's junction (0.8 fF)
+* beside C2.
 .subckt chott_bpf VDD VSS VCM VN VP BPO VBP
 
 * FIRST STAGE
@@ -41,25 +44,37 @@ XMBD4 nd2  vbn VSS VSS sky130_fd_pr__nfet_01v8     W=0.42 L=10 ad=0.12 as=0.12 p
 * 10 nA: two mirror units in series
 XMB1  b1   VBP VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMB2  nd   VBP b1  VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 1:100 down to 0.1 nA: ten units in parallel against ten in series
+* nd: the diode, ten units in parallel at 1 nA each
 XMND  nd   nd  VSS VSS sky130_fd_pr__nfet_01v8     W=1 L=10 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMK1  vg   nd  k1  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* reference sink at yr: 0.2 nA, five units in series against the diode's ten in parallel
+XMK1  yr   nd  k1  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMK2  k1   nd  k2  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMK3  k2   nd  k3  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMK4  k3   nd  k4  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMK5  k4   nd  k5  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMK6  k5   nd  k6  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMK7  k6   nd  k7  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMK8  k7   nd  k8  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMK9  k8   nd  k9  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMK10 k9   nd  VSS VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* replica: W/L 20 in deep weak inversion, source and well on VCM
-XMR   vg   vg  VCM VCM sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XMK5  k4   nd  VSS VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.1 nA source into vg: ten units in series sink from a PMOS diode, mirrored 1:1
+XML1  pl   nd  l1  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML2  l1   nd  l2  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML3  l2   nd  l3  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML4  l3   nd  l4  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML5  l4   nd  l5  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML6  l5   nd  l6  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML7  l6   nd  l7  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML8  l7   nd  l8  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML9  l8   nd  l9  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML10 l9   nd  VSS VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPD  pl   pl  VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPL  vg   pl  VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* replica: W/L 20 in deep weak inversion, source and well on VCM, drain held low at yr
+XMR   yr   vg  VCM VCM sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* common gate: carries the 0.1 nA difference and turns the replica's current error
+* into vg; 100 times below the diode's current density it holds yr at 0.16 to 0.19 V
+XMCG  vg   nd  yr  VSS sky130_fd_pr__nfet_01v8     W=10 L=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * PSEUDO-RESISTORS
 * seven lvt units W=0.42 L=10 in series act as one W/L = 0.006 device: 1/3300 of the
-* replica by size, ~0.1 pA forward current at tt (narrow devices conduct more),
-* ~0.3 TOhm, fL ~ 7 Hz with C2
+* replica by size, ~50 fA forward current at tt (narrow devices conduct more than their
+* W/L), ~0.5 TOhm, fL ~ 4 Hz with C2
 XMF1  VN   vg  f1  f4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMF2  f1   vg  f2  f4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMF3  f2   vg  f3  f4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -18,7 +18,7 @@ cases below held for the plan; each has the run or test that covers it.
      - The trim can return one code per temperature band; the ``band`` bench trims
        for 0 to 70 C, holds the code and runs the tone at both edges. The sensor's
        nonlinearity is 0.01%, far below the budgeted 0.3%, so one band serves
-       (0.68% worst at tt).
+       (0.52% worst, at ff_hot).
      - ``band`` row (at most 1.5%), ``tests/test_trim.py`` band cases
    * - Rows that the specification binds on extracted layout (st_min, nonlin,
        noise) pass on the schematic in the models configuration.

@@ -49,8 +49,8 @@ largest step stays at code 0 (1.59%) and the step at code 32 grows to 1.22%.
 ## Upper corner of the band-pass
 Cause: a 0.6 pF Miller capacitor put fH at 16 kHz; the 1 kHz gain then depends on the
 OTA's GBW, which moves with temperature.
-Fix: 0.3 pF, fH 21 kHz at tt with the sensor attached; the loop keeps 89 deg of phase
-margin at code 63 (`signoff sim signoff/chott.toml pm_ota --corner tt`).
+Fix: 0.3 pF; fH from SENSE to BPO is 53 to 56 kHz and the loop keeps 88 deg of phase
+margin or more at every corner, code and mode (`signoff run signoff/chott.toml`).
 
 ## Output buffer
 - The tail cascode had 33 mV of headroom at ss_cold with BPO at 0.545 V; the tail is
@@ -64,16 +64,20 @@ margin at code 63 (`signoff sim signoff/chott.toml pm_ota --corner tt`).
 - The idle pair's well coupled OUT into SENSE (8e-4 at 1 kHz); each pair's FB gate
   goes through a pass switch and the idle one is parked at VDD (below 2e-5).
 
-## Pseudo-resistor bias fails at ff_hot (open)
-Cause: the replica diode carries 0.1 nA; at ff_hot the lvt device needs only about
-1 mV of VSG for that, so the diode is far from saturation and the pseudo-resistors
-are biased near VSG = 0, where they conduct about 4 pA. fL is near 500 Hz at ff_hot
-(7 Hz at tt, 2.7 Hz at ss_cold) and the 1 kHz gain is wrong there.
-Fix: not made yet. A level shift that keeps the replica's drain 0.1 V below its
-gate at every corner does not fit the 0.5 V common mode with an lvt follower (the
-needed shift is 0.27 V at ff_hot and at most 0.21 V at ss_cold); a PTAT shift
-between two subthreshold devices is the candidate. The rows that fail at ff_hot
-stand in `signoff/pending`.
+## Pseudo-resistor bias failed at ff_hot
+Cause: the replica was a diode carrying 0.1 nA. At ff_hot the lvt device needs about
+-0.17 V of VSG for that current, so the diode sat at VSD = 1 mV, far from saturation,
+and the pseudo-resistors were biased near VSG = 0, where they conduct about 4 pA. fL
+was near 500 Hz at ff_hot and the trimmed tone came out at 89.6 mV/K (`signoff run
+signoff/chott.toml`, first full run). A PMOS or NMOS follower between the replica's
+drain and gate cannot fix it: the gate must sit 0.36 V higher at ff_hot than at
+ss_cold, more than the 0.3 V window left for the drain.
+Fix: the replica is no longer a diode. Its drain is held at 0.16 to 0.19 V by a
+common-gate nfet that carries the difference between a 0.2 nA sink and a 0.1 nA
+source; any error in the replica's current moves the gate node, which has a single
+high-impedance node and so no stability problem. fL is 3.9 Hz at tt, 2.1 Hz at ss_cold
+and 8.7 Hz at ff_hot (scratch AC), and every corner meets the trimmed sensitivity
+(80.12 to 80.23 mV/K, `signoff run signoff/chott.toml`).
 
 ## OTA noise over its budget
 Cause: the OTA's NMOS load mirror (W = 4, L = 8 um at 0.5 uA, gm/ID 17) dominates
