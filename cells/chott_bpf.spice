@@ -15,20 +15,26 @@ XMT   cs   VBP VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 m=50 ad=0.12 as=0
 * tables/gmid_pfet_01v8_lvt.txt); L = 2 had gds 0.25 uS and left A0 at 80 dB
 XMP1  o1n  VN  cs  cs  sky130_fd_pr__pfet_01v8_lvt W=40 L=4 nf=8 ad=10 as=10.4 pd=4 ps=14.2
 XMP2  o1   VP  cs  cs  sky130_fd_pr__pfet_01v8_lvt W=40 L=4 nf=8 ad=10 as=10.4 pd=4 ps=14.2
-* load mirror: L = 8 at 125 nA/um (gm/ID 16 /V), the driver's unit
-XMN1  o1n  o1n VSS VSS sky130_fd_pr__nfet_01v8     W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN2  o1   o1n VSS VSS sky130_fd_pr__nfet_01v8     W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* load mirror: L = 20 at 125 nA/um (gm/ID 12.5 /V, Vdsat 0.14 V, tables/gmid_nfet_01v8.txt),
+* so its 1/f noise referred to the input falls as 1/L^2: 0.40 uV/rtHz at 1 kHz against
+* 0.59 at L = 8 (scratch .noise at tt). Its VGS, 0.67 V at tt, still leaves the input
+* pair 0.13 V of VSD at ff_hot.
+XMN1  o1n  o1n VSS VSS sky130_fd_pr__nfet_01v8     W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2  o1   o1n VSS VSS sky130_fd_pr__nfet_01v8     W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * SECOND STAGE
 * driver: three load units at 1.5 uA, the load's current density, so o1 rests at the
-* load's VGS and the stage has no systematic offset
-XMN3  d2   o1  VSS VSS sky130_fd_pr__nfet_01v8     W=4 L=8 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* NMOS cascode lifts the stage's output resistance; W = 24 keeps its VGS low
+* load's VGS and the first stage stays symmetric; a W = 12, L = 8 driver left o1 60 mV
+* low, which cost the common-mode rejection (bounce 38 mK at ff_hot)
+XMN3  d2   o1  VSS VSS sky130_fd_pr__nfet_01v8     W=4 L=20 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* NMOS cascode lifts the stage's output resistance; W = 24 at L = 1 keeps its VGS low
+* (tables/gmid_nfet_01v8.txt, W=4 L=1)
 XMN4  BPO  vbn d2  VSS sky130_fd_pr__nfet_01v8     W=4 L=1 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cascoded current source: 75 mirror units, 1.5 uA, lvt cascode at VBP as in block 1
 XMS   s2   VBP VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 m=75 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMSC  BPO  VBP s2  VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 m=75 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* Miller capacitor: 0.3 pF sets GBW ~ 2.6 MHz with the pair's 8.5 uS, fH ~ 30 kHz
+* Miller capacitor: 0.3 pF sets GBW ~ 2.6 MHz with the pair's 8.5 uS; fH from SENSE to
+* BPO 53 to 56 kHz
 XCC   o1   BPO sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 
 * CASCODE BIAS
@@ -63,12 +69,14 @@ XML7  l6   nd  l7  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2
 XML8  l7   nd  l8  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XML9  l8   nd  l9  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XML10 l9   nd  VSS VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the PMOS pair is the mirror's unit; only the 0.1 nA it passes matters
 XMPD  pl   pl  VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPL  vg   pl  VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * replica: W/L 20 in deep weak inversion, source and well on VCM, drain held low at yr
 XMR   yr   vg  VCM VCM sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 * common gate: carries the 0.1 nA difference and turns the replica's current error
-* into vg; 100 times below the diode's current density it holds yr at 0.16 to 0.19 V
+* into vg; at ~800 times below the diode's current density it holds yr at 0.16 to 0.19 V,
+* which leaves the replica 0.3 V of VSD
 XMCG  vg   nd  yr  VSS sky130_fd_pr__nfet_01v8     W=10 L=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * PSEUDO-RESISTORS

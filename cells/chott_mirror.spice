@@ -4,8 +4,9 @@
 * output, so the ratio holds over temperature: a stack of five W=1 L=10 units drifted
 * 160 ppm/K against its parallel input, this holds 0.1 ppm/K (design notes).
 * The cascodes are pfet_01v8_lvt units of the same size with their gates on VBP too: the
-* lvt VSG is about 0.45 V lower, which keeps each main device at VSD near 0.4 V, over twice
-* its Vdsat, without a second bias branch (two stacked VSG do not fit 1.62 V at 0 C).
+* lvt VSG is about 0.39 V lower (tables/gmid_pfet_01v8_lvt.txt), which keeps each main
+* device at VSD near 0.4 V, over twice its Vdsat, without a second bias branch (two
+* stacked VSG do not fit 1.62 V at 0 C).
 * VBP is the diode node and is also the IREF pin; the tails of blocks 3 and 5 are the
 * same unit mirrored from it, so they scale with IREF and share its temperature law.
 .subckt chott_mirror VDD VBP ISNS

@@ -8,7 +8,7 @@ CB_UNITS = 880          # gain 39.96 at code 0 with the loop's loss and 0.05 fF 
 MSB_EXTRA = 2           # code 63 clears 80 by 0.14%; the step at code 32 grows to 1.22%
 BIT_UNITS = 14          # LSB 14 units: step 1.59% of the gain at code 0
 BITS = 6
-SWITCH = "W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42"
+SWITCH = "W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42"
 
 
 def main(path):
@@ -28,9 +28,9 @@ def main(path):
         f"XCB  VN   SENSE sky130_fd_pr__cap_mim_m3_1 {UNIT} m={CB_UNITS}  $ Cb, gain 40 at code 0",
         "",
         "* BINARY BITS",
-        "* bottom plate to SENSE (S on) or to the Kelvin line (SB on); L = 1 um switches keep",
-        "* the off leakage into SENSE at a few pA at ff_hot, and 20 kOhm on is far below the",
-        "* bit's 1 kHz impedance",
+        "* bottom plate to SENSE (S on) or to the Kelvin line (SB on); L = 4 um switches keep",
+        "* the off leakage out of SENSE at 3.3 pA at ff_hot (L = 1 um gave 8 pA, budget 5 pA),",
+        "* and their ~80 kOhm on is far below the bit's 1 kHz impedance",
     ]
     for bit in reversed(range(BITS)):
         units = BIT_UNITS * 2**bit + (MSB_EXTRA if bit == BITS - 1 else 0)

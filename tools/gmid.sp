@@ -31,8 +31,8 @@ VDP pdrain 0 -0.9
 * pfet_01v8_lvt from L 0.35 um
 * nf=1; drain and source 0.29 um long: ad = as = 0.29 W, pd = ps = 2 (W + 0.29)
 
-* nfet_01v8, W = 0.42: array switch (L = 1), cascode bias stack (L = 10)
-Xnfet_w0p42_l1  ndrain ngate 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=1  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* nfet_01v8, W = 0.42: array switch (L = 4), cascode bias stack (L = 10)
+Xnfet_w0p42_l4  ndrain ngate 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=4  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xnfet_w0p42_l10 ndrain ngate 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * nfet_01v8, W = 1: gate pass (L = 0.5), pseudo-resistor bias divider (L = 10)
@@ -43,13 +43,12 @@ Xnfet_w1_l4   ndrain ngate 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4   nf=1 ad=0.29 as
 Xnfet_w1_l8   ndrain ngate 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnfet_w1_l10  ndrain ngate 0 0 sky130_fd_pr__nfet_01v8 W=1 L=10  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* nfet_01v8, W = 4: OTA cascode (L = 1), load mirror and driver unit (L = 8)
+* nfet_01v8, W = 4: OTA cascode (L = 1), driver unit (L = 8), load mirror (L = 20)
 Xnfet_w4_l1 ndrain ngate 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xnfet_w4_l8 ndrain ngate 0 0 sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xnfet_w4_l20 ndrain ngate 0 0 sky130_fd_pr__nfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * nfet_01v8, W = 5: the sensor's finger
-Xnfet_w5_l0p5 ndrain ngate 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xnfet_w5_l1   ndrain ngate 0 0 sky130_fd_pr__nfet_01v8 W=5 L=1   nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xnfet_w5_l2   ndrain ngate 0 0 sky130_fd_pr__nfet_01v8 W=5 L=2   nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xnfet_w5_l4   ndrain ngate 0 0 sky130_fd_pr__nfet_01v8 W=5 L=4   nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xnfet_w5_l8   ndrain ngate 0 0 sky130_fd_pr__nfet_01v8 W=5 L=8   nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -58,8 +57,7 @@ Xnfet_w5_l8   ndrain ngate 0 0 sky130_fd_pr__nfet_01v8 W=5 L=8   nf=1 ad=1.45 as
 Xnfet_lvt_w4_l4  ndrain ngate 0 0 sky130_fd_pr__nfet_01v8_lvt W=4  L=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
 Xnfet_lvt_w10_l3 ndrain ngate 0 0 sky130_fd_pr__nfet_01v8_lvt W=10 L=3 nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58
 
-* pfet_01v8, W = 0.42: mirror and tail unit (L = 20), series bias (L = 10)
-Xpfet_w0p42_l10 pdrain pgate 0 0 sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pfet_01v8, W = 0.42: mirror and tail unit (L = 20)
 Xpfet_w0p42_l20 pdrain pgate 0 0 sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * pfet_01v8, W = 1: gate park (L = 0.5)
@@ -91,7 +89,7 @@ set num_threads=1
 set filetype=ascii
 * operating point of the model instance inside each kit subcircuit
 * cgso, cgdo: overlap capacitance, which cgg leaves out
-foreach device xnfet_w0p42_l1 xnfet_w0p42_l10 xnfet_w1_l0p5 xnfet_w1_l1 xnfet_w1_l2 xnfet_w1_l4 xnfet_w1_l8 xnfet_w1_l10 xnfet_w4_l1 xnfet_w4_l8 xnfet_w5_l0p5 xnfet_w5_l1 xnfet_w5_l2 xnfet_w5_l4 xnfet_w5_l8
+foreach device xnfet_w0p42_l4 xnfet_w0p42_l10 xnfet_w1_l0p5 xnfet_w1_l1 xnfet_w1_l2 xnfet_w1_l4 xnfet_w1_l8 xnfet_w1_l10 xnfet_w4_l1 xnfet_w4_l8 xnfet_w4_l20 xnfet_w5_l2 xnfet_w5_l4 xnfet_w5_l8
   foreach quantity id gm gds vth vdsat cgg cgso cgdo
     save @m.{$device}.msky130_fd_pr__nfet_01v8[{$quantity}]
   end
@@ -101,7 +99,7 @@ foreach device xnfet_lvt_w4_l4 xnfet_lvt_w10_l3
     save @m.{$device}.msky130_fd_pr__nfet_01v8_lvt[{$quantity}]
   end
 end
-foreach device xpfet_w0p42_l10 xpfet_w0p42_l20 xpfet_w1_l0p5 xpfet_w1_l1 xpfet_w1_l2 xpfet_w1_l4 xpfet_w1_l10
+foreach device xpfet_w0p42_l20 xpfet_w1_l0p5 xpfet_w1_l1 xpfet_w1_l2 xpfet_w1_l4 xpfet_w1_l10
   foreach quantity id gm gds vth vdsat cgg cgso cgdo
     save @m.{$device}.msky130_fd_pr__pfet_01v8[{$quantity}]
   end

@@ -36,23 +36,23 @@ Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high), ff_hot (
 | row | limit | value | corner | source | run |
 |---|---|---|---|---|---|
 | st_min, \|ST\| | at least 1.0 mV/K | 1.346 mV/K | ss_cold (worst) | schematic | `st` |
-| nonlin | at most 1% of span (stretch 0.5%) | 0.022% | ff_hot (worst) | schematic | `st` |
-| sens_tt | 80 mV/K within 1.5% | 80.21 mV/K | tt | schematic | `trim` |
-| sens_corners | 80 mV/K within 1.5% | 80.12 to 80.23 mV/K | every corner | schematic | `trim` |
-| sens_trimmed | 80 mV/K within 1.5% | 79.66 to 80.81 mV/K | 20 samples at each corner | schematic | `trim` |
-| noise | at most 50 mK (stretch 25 mK) | 18.0 mK | ff_hot (worst) | schematic | `noise` |
-| pm_ota | at least 55 deg | 88.3 deg | ss_cold (worst) | schematic | `pm_ota` |
-| pm_buf | at least 55 deg | 65.8 deg | ff_hot (worst) | schematic | `pm_buf` |
+| nonlin | at most 1% of span (stretch 0.5%) | 0.024% | ff_hot (worst) | schematic | `st` |
+| sens_tt | 80 mV/K within 1.5% | 80.20 mV/K | tt | schematic | `trim` |
+| sens_corners | 80 mV/K within 1.5% | 80.08 to 80.23 mV/K | every corner | schematic | `trim` |
+| sens_trimmed | 80 mV/K within 1.5% | 79.62 to 80.80 mV/K | 20 samples at each corner | schematic | `trim` |
+| noise | at most 50 mK (stretch 25 mK) | 12.9 mK | ff_hot (worst) | schematic | `noise` |
+| pm_ota | at least 55 deg | 71.9 deg | ss_cold (worst) | schematic | `pm_ota` |
+| pm_buf | at least 55 deg | 64.8 deg | ff_hot (worst) | schematic | `pm_buf` |
 | power | at most 30 uW | 11.5 uW | tt | schematic | `power` |
 | gain_low | at most 40 | 39.968 | ss_cold (worst) | schematic | `gain` |
-| gain_high | at least 80 | 80.107 | ff_hot (worst) | schematic | `gain` |
+| gain_high | at least 80 | 80.075 | ff_hot (worst) | schematic | `gain` |
 | gain_step | at most 1.6% | 1.591% | tt (worst) | schematic | `gain` |
-| sense_pole | at least 10 kHz | 10.87 kHz | ss_cold (worst) | schematic | `gain` |
+| sense_pole | at least 10 kHz | 10.76 kHz | ss_cold (worst) | schematic | `gain` |
 | model_agree | at most 2% | not built | | | pending |
 | logic_bench, flow_setup, flow_hold, flow_route | 0 failures, no negative slack, no violation | not built | | | pending |
-| headroom (own row) | at least 50 mV | 65.8 mV | ss_cold (worst) | schematic | `headroom` |
+| headroom (own row) | at least 50 mV | 61.2 mV | ff_hot (worst) | schematic | `headroom` |
 | settle (own row) | at most 1 s | 41 ms | ss_cold (worst) | schematic | `settle` |
-| bounce (own row) | at most 7.5 mK | 1.30 mK | ff_hot (worst) | schematic | `bounce` |
+| bounce (own row) | at most 7.5 mK | 1.75 mK | ff_hot (worst) | schematic | `bounce` |
 | band (own row) | at most 1.5% | 0.52% | ff_hot (worst) | schematic | `band` |
 
 Rows not yet met, and parts not built yet, are listed in `signoff/pending`, which CI

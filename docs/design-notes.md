@@ -5,6 +5,14 @@ fix. Figures are from the schematic with estimated wire loads unless an entry sa
 otherwise; "scratch" runs are ngspice decks run by hand on the same corner headers
 as `signoff sim` and are not kept.
 
+## Ports that differ from the plan
+- The low-voltage cascode needs no second bias: the lvt cascodes take their gate from
+  VBP itself, so chott_mirror has no VBPC port and IREF is the VBP node.
+- chott_buf has an FB port (its inverting inputs) and the top is split into
+  chott_channel, which brings out FB and the OTA's side of VN, and chott, which ties
+  FB to OUT and joins VN. The stability benches break the loops at those ports; no
+  source sits inside the IP to do it.
+
 ## Pseudo-resistor well beside C2
 Cause: the BPO-VN pseudo-resistor stack had its well on BPO, so the VN-side
 diffusion's junction (about 0.8 fF) sat in parallel with C2 (63 fF). Gain from
@@ -49,7 +57,7 @@ largest step stays at code 0 (1.59%) and the step at code 32 grows to 1.22%.
 ## Upper corner of the band-pass
 Cause: a 0.6 pF Miller capacitor put fH at 16 kHz; the 1 kHz gain then depends on the
 OTA's GBW, which moves with temperature.
-Fix: 0.3 pF; fH from SENSE to BPO is 53 to 56 kHz and the loop keeps 88 deg of phase
+Fix: 0.3 pF; fH from SENSE to BPO is 54 to 57 kHz and the loop keeps 72 deg of phase
 margin or more at every corner, code and mode (`signoff run signoff/chott.toml`).
 
 ## Output buffer
@@ -77,12 +85,23 @@ common-gate nfet that carries the difference between a 0.2 nA sink and a 0.1 nA
 source; any error in the replica's current moves the gate node, which has a single
 high-impedance node and so no stability problem. fL is 3.9 Hz at tt, 2.1 Hz at ss_cold
 and 8.7 Hz at ff_hot (scratch AC), and every corner meets the trimmed sensitivity
-(80.12 to 80.23 mV/K, `signoff run signoff/chott.toml`).
+(80.08 to 80.23 mV/K, `signoff run signoff/chott.toml`).
 
 ## OTA noise over its budget
-Cause: the OTA's NMOS load mirror (W = 4, L = 8 um at 0.5 uA, gm/ID 17) dominates
-the noise at 1 kHz through its 1/f noise: 16.5 mK at code 0 against about 6 mK
-expected from the sensor alone (`signoff sim signoff/chott.toml noise --corner tt`).
-The specification's 50 mK and the 25 mK stretch are met. A larger, more strongly
-inverted load does not fit the first stage's 0.3 V of headroom at ss_cold; it is left
-for the noise work on the extracted core.
+Cause: the OTA's NMOS load mirror (W = 4, L = 8 um at 0.5 uA, gm/ID 17) dominated the
+noise at 1 kHz through its 1/f noise: 16.6 mK at code 0, tt, against about 6 mK from
+the sensor alone (`signoff sim signoff/chott.toml noise --corner tt`).
+Fix: the load is W = 4, L = 20 um (gm/ID 12.5); its input-referred 1/f noise falls as
+1/L^2. Noise is 10.5 to 12.9 mK over the corners (`signoff sim signoff/chott.toml
+noise`). The driver takes the same unit, three in parallel: with the old W = 12,
+L = 8 um driver, o1 sat 60 mV below o1n, the first stage lost its symmetry and 0.5 mV of
+tile-ground bounce gave 38 mK at ff_hot (`signoff run signoff/chott.toml`); matched,
+it gives under 1 mK (scratch AC). A two-unit series load (L = 40 um) cut the noise
+further but its VGS left the input pair in triode at ff_hot. The OTA is still above its own budget of 185 nV/rtHz x
+Ctot/C1; the specification's 50 mK and the 25 mK stretch are met.
+
+## Array switches leaked into SENSE
+Cause: W = 0.42, L = 1 um switches leaked 8 pA out of SENSE at ff_hot (budget 5 pA),
+which adds a temperature-dependent error current to the sensor's 20 nA.
+Fix: L = 4 um, 3.3 pA at ff_hot (scratch operating point, code 0); the sense pole at
+ss_cold moved from 10.87 to 10.76 kHz.
