@@ -47,6 +47,8 @@ XMBD3 nc   vbn nd2 VSS sky130_fd_pr__nfet_01v8     W=0.42 L=10 ad=0.12 as=0.12 p
 XMBD4 nd2  vbn VSS VSS sky130_fd_pr__nfet_01v8     W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * PSEUDO-RESISTOR BIAS
+* Currents are set by unit ratios; the nfet units (W=1 L=10) and the replica (lvt W=20
+* L=1) sit in deep weak inversion (tables/gmid_nfet_01v8.txt, gmid_pfet_01v8_lvt.txt).
 * 10 nA: two mirror units in series
 XMB1  b1   VBP VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMB2  nd   VBP b1  VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42

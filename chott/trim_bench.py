@@ -131,8 +131,11 @@ def main(band=False):
     table = trim.load_table(TABLE)
     k = tomllib.loads(CURVATURE.read_text())["k_v_per_k2"]
     session = start(run, header, netlist)
+    session.command(f"option temp={t_op}")
+    session.command("op")
+    bpo_vcm_mv = 1000 * (session.value("v(xchott.xchannel.bpo)") - session.value("v(vcm)"))
     v1, v2 = tester_reads(session)
-    figures = {"v1_mv": 1000 * v1, "v2_mv": 1000 * v2}
+    figures = {"bpo_vcm_mv": bpo_vcm_mv, "v1_mv": 1000 * v1, "v2_mv": 1000 * v2}
 
     if band:
         # one code held over the whole 0..70 C band, checked at both edges
@@ -152,7 +155,6 @@ def main(band=False):
 
     result = trim.trim(trim.T1_C, v1, trim.T2_C, v2, t_op, k, table)
     st_sensor, st_whole, r_sense = sensor_st(session, t_op)
-    bpo_vcm_mv = 1000 * (session.value("v(xchott.xchannel.bpo)") - session.value("v(vcm)"))
     sens, cycles = tone(session, run, result.code, st_sensor, t_op, record="tone.csv")
     session.close()
     figures.update({
@@ -165,7 +167,6 @@ def main(band=False):
         "predicted_mv_per_k": result.predicted_mv_per_k,
         "tone_k": TONE_K,
         "tone_cycles": cycles,
-        "bpo_vcm_mv": bpo_vcm_mv,
         "sens_mv_per_k": sens,
     })
     report(figures)

@@ -350,3 +350,15 @@ def test_load_table_missing_header(tmp_path):
         return lines
     with pytest.raises(TrimError, match="should be the header 'code,gain'"):
         load_table(write_table(tmp_path, behead))
+
+
+# the committed trim data, as the trim bench reads it
+def test_committed_table_and_curvature():
+    root = Path(__file__).parent.parent
+    committed = load_table(root / "chott" / "gain_table.csv")
+    st_min_mv, st_max_mv = trim_range(committed)
+    # the sensor's 1.35 mV/K must sit well inside the table's range
+    assert st_min_mv < 1.2 and st_max_mv > 1.5
+    k = tomllib.loads((root / "chott" / "curvature.toml").read_text())["k_v_per_k2"]
+    # design curvature: under 1% of ST over 70 K, so |2 k 35 K| < 0.01 x 1.35 mV/K
+    assert math.isfinite(k) and abs(2 * k * 35) < 0.01 * 1.35e-3
