@@ -34,12 +34,12 @@ XMN4  BPO  vbn d2  VSS sky130_fd_pr__nfet_01v8     W=4 L=1 m=6 ad=1.16 as=1.16 p
 XMS   s2   VBP VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 m=75 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMSC  BPO  VBP s2  VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 m=75 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * Miller capacitor: 0.3 pF sets GBW ~ 2.6 MHz with the pair's 8.5 uS; fH from SENSE to
-* BPO 53 to 56 kHz
+* BPO 54 to 57 kHz
 XCC   o1   BPO sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 
 * CASCODE BIAS
 * five mirror units, 100 nA, into a W/L 0.01 diode (four L = 10 units in series):
-* vbn ~ 0.8 V leaves the driver 0.2 V above its Vdsat
+* vbn ~ 0.8 V holds the driver at VDS 0.28 V, 0.13 V above its Vdsat
 XMBN  vbn  VBP VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 m=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMBD1 vbn  vbn nb  VSS sky130_fd_pr__nfet_01v8     W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMBD2 nb   vbn nc  VSS sky130_fd_pr__nfet_01v8     W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42

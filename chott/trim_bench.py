@@ -56,7 +56,11 @@ def reading(session):
 
 
 def sensor_st(session, t):
-    """Sensor-only ST at t: dV/dT of SENSE less r_sense x dI/dT of the sensor current."""
+    """Sensor-only ST at t: dV/dT of SENSE less r_sense x dI/dT of the sensor current.
+
+    Also the whole-die slope of the tester's reading, so SEL = 0 as on the tester.
+    """
+    set_code(session, 0, 0)
     session.command(f"option temp={t}")
     session.command(f"save all {SENSOR}[id]")
     session.command(f"dc temp {t - 1} {t + 1} 1")
