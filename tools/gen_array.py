@@ -30,7 +30,8 @@ def main(path):
         "* BINARY BITS",
         "* bottom plate to SENSE (S on) or to the Kelvin line (SB on); L = 4 um switches keep",
         "* the off leakage out of SENSE at 3.3 pA at ff_hot (L = 1 um gave 8 pA, budget 5 pA),",
-        "* and their ~80 kOhm on is far below the bit's 1 kHz impedance",
+        "* and their on-resistance, tens of kOhm, is far below the bits' 1 kHz impedance (over",
+        "* 100 MOhm for the MSB)",
     ]
     for bit in reversed(range(BITS)):
         units = BIT_UNITS * 2**bit + (MSB_EXTRA if bit == BITS - 1 else 0)
