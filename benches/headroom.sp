@@ -1,6 +1,8 @@
 * headroom -- least VSD - Vdsat over every tail, cascode, mirror and gain device, both SEL modes
 * Each device's margin is |VDS| - |Vdsat| at the operating point. A series stack counts by
-* its drain-end unit (XMB2, XMK1), which is the one that leaves saturation first.
+* its drain-end unit (XMB2, XMK1), which is the one that leaves saturation first. The drawn
+* mirror's devices cannot be read after extraction: a probe unit outside the IP is set to
+* the voltages of their labelled nodes (VDD, VBP, xi, xo, SENSE) and read instead.
 .include cells/chott.spice
 .option gmin=1e-15
 .param code=63 sel=0
@@ -8,6 +10,14 @@
 Xchott vdd 0 iref vcm sens_s sens_ref d5 d4 d3 d2 d1 d0 sel out chott
 Vsens sens_s 0 0
 Vref  sens_ref 0 0
+
+* PROBE UNITS
+Vprobe_d probe_d 0 0
+Vprobe_g probe_g 0 0
+Vprobe_s probe_s 0 0
+Vprobe_b probe_b 0 0
+Xprobe    probe_d probe_g probe_s probe_b sky130_fd_pr__pfet_01v8     W=0.42 L=20
+Xprobelvt probe_d probe_g probe_s probe_b sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20
 
 .control
 set worst = 1e6
@@ -26,14 +36,56 @@ foreach select 0 1
   else
     set pair = xbuf.xinb
   end
-  foreach device xmirror.xmi xmirror.xmo xbpf.xmt xbpf.xms xbpf.xmb2 xbpf.xmbn xbuf.xtail xbuf.xsource
+  let node = v(vdd)
+  set node_vdd = "$&node"
+  let node = v(iref)
+  set node_vbp = "$&node"
+  let node = v(xchott.xchannel.xmirror.xi)
+  set node_xi = "$&node"
+  let node = v(xchott.xchannel.xmirror.xo)
+  set node_xo = "$&node"
+  let node = v(xchott.xchannel.sense)
+  set node_sense = "$&node"
+
+  * DRAWN MIRROR BY PROBE
+  foreach unit 1 2 3
+    if $unit = 1
+      set unit_name = main_in
+      alter vprobe_d dc = $node_xi
+      alter vprobe_s dc = $node_vdd
+      set probe = xprobe.msky130_fd_pr__pfet_01v8
+    end
+    if $unit = 2
+      set unit_name = main_out
+      alter vprobe_d dc = $node_xo
+      alter vprobe_s dc = $node_vdd
+      set probe = xprobe.msky130_fd_pr__pfet_01v8
+    end
+    if $unit = 3
+      set unit_name = cascode_out
+      alter vprobe_d dc = $node_sense
+      alter vprobe_s dc = $node_xo
+      set probe = xprobelvt.msky130_fd_pr__pfet_01v8_lvt
+    end
+    alter vprobe_g dc = $node_vbp
+    alter vprobe_b dc = $node_vdd
+    op
+    let margin = 1000*(abs(@m.{$probe}[vds]) - abs(@m.{$probe}[vdsat]))
+    echo mirror_{$unit_name}_margin_mv = $&margin
+    if margin < $worst
+      set worst = "$&margin"
+      set worst_device = xmirror.$unit_name
+    end
+  end
+
+  foreach device xbpf.xmt xbpf.xms xbpf.xmb2 xbpf.xmbn xbuf.xtail xbuf.xsource
     let margin = 1000*(abs(@m.xchott.xchannel.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xchott.xchannel.{$device}.msky130_fd_pr__pfet_01v8[vdsat]))
     if margin < $worst
       set worst = "$&margin"
       set worst_device = $device
     end
   end
-  foreach device xmirror.xmoc xbpf.xmsc xbpf.xmp1 xbpf.xmp2 xbuf.xcascode $pair
+  foreach device xbpf.xmsc xbpf.xmp1 xbpf.xmp2 xbuf.xcascode $pair
     let margin = 1000*(abs(@m.xchott.xchannel.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xchott.xchannel.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
     if margin < $worst
       set worst = "$&margin"

@@ -16,9 +16,8 @@ setplot const
 let noise_worst = 0
 
 * CODE 0
+* the integrated plot is current after noise; plot names shift with the analyses before
 noise v(out) vtone dec 50 500 2000
-setplot noise2
-print inoise_total
 let mk = 1000*inoise_total/st_sensor
 echo "noise_code0_mk = $&mk"
 if mk > noise_worst
@@ -29,7 +28,6 @@ end
 alterparam code = 63
 reset
 noise v(out) vtone dec 50 500 2000
-setplot noise4
 let mk = 1000*inoise_total/st_sensor
 echo "noise_code63_mk = $&mk"
 if mk > noise_worst

@@ -13,7 +13,7 @@ Vref  sens_ref 0 0
 op
 let bpo_vcm_mv = 1000*(v(xchott.xchannel.bpo) - v(vcm))
 let iref_v = v(iref)
-let isns_na = 1e9*@m.xchott.xchannel.xsense.xm1.msky130_fd_pr__nfet_01v8[id]
+let isns_na = 1e9*i(vsens)
 echo "bpo_vcm_mv = $&bpo_vcm_mv"
 echo "iref_v = $&iref_v"
 echo "isns_na = $&isns_na"

@@ -11,7 +11,9 @@ XARRAY  SENSE SENS_REF VN VP BPO VCM S5 S4 S3 S2 S1 S0 SB5 SB4 SB3 SB2 SB1 SB0 V
 XBUF    VDD VSS SENSE BPO FB SELI SELB OUT IREF chott_buf
 XCTRL   D5 D4 D3 D2 D1 D0 SEL S5 S4 S3 S2 S1 S0 SB5 SB4 SB3 SB2 SB1 SB0 SELI SELB VDD VSS chott_ctrl
 
-* ESTIMATED WIRE LOADS (schematic only; replaced by extraction once drawn)
+* ESTIMATED TOP-LEVEL WIRE LOADS
+* Routing between the blocks, which stays a schematic; the drawn cells' own wiring comes
+* from their extracted netlists.
 CWSENSE SENSE    VSS 30f      $ 300 um from the sensor in the tile to the read-out
 CWREF   SENS_REF VSS 30f      $ Kelvin line, routed beside SENSE
 CWVN    VN       VSS 5f

@@ -10,7 +10,7 @@
 
 * FIRST STAGE
 * tail: 50 mirror units, 1 uA; a single long-L device leaves 0.5 V headroom at ss_cold
-XMT   cs   VBP VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 m=50 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMT   cs   VBP VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 m=50 mult=50 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * input pair: lvt, well on cs; 12.5 nA/um at L = 4 is weak inversion (gm/ID 17 /V,
 * tables/gmid_pfet_01v8_lvt.txt); L = 2 had gds 0.25 uS and left A0 at 80 dB
 XMP1  o1n  VN  cs  cs  sky130_fd_pr__pfet_01v8_lvt W=40 L=4 nf=8 ad=10 as=10.4 pd=4 ps=14.2
@@ -26,13 +26,13 @@ XMN2  o1   o1n VSS VSS sky130_fd_pr__nfet_01v8     W=4 L=20 ad=1.16 as=1.16 pd=8
 * driver: three load units at 1.5 uA, the load's current density, so o1 rests at the
 * load's VGS and the first stage stays symmetric; a W = 12, L = 8 driver left o1 60 mV
 * low, which cost the common-mode rejection (bounce 38 mK at ff_hot)
-XMN3  d2   o1  VSS VSS sky130_fd_pr__nfet_01v8     W=4 L=20 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN3  d2   o1  VSS VSS sky130_fd_pr__nfet_01v8     W=4 L=20 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * NMOS cascode lifts the stage's output resistance; W = 24 at L = 1 keeps its VGS low
 * (tables/gmid_nfet_01v8.txt, W=4 L=1)
-XMN4  BPO  vbn d2  VSS sky130_fd_pr__nfet_01v8     W=4 L=1 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN4  BPO  vbn d2  VSS sky130_fd_pr__nfet_01v8     W=4 L=1 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cascoded current source: 75 mirror units, 1.5 uA, lvt cascode at VBP as in block 1
-XMS   s2   VBP VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 m=75 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMSC  BPO  VBP s2  VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 m=75 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS   s2   VBP VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 m=75 mult=75 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSC  BPO  VBP s2  VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 m=75 mult=75 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * Miller capacitor: 0.3 pF sets GBW ~ 2.6 MHz with the pair's 8.5 uS; fH from SENSE to
 * BPO 54 to 57 kHz
 XCC   o1   BPO sky130_fd_pr__cap_mim_m3_1 W=12 L=12
@@ -40,7 +40,7 @@ XCC   o1   BPO sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * CASCODE BIAS
 * five mirror units, 100 nA, into a W/L 0.01 diode (four L = 10 units in series):
 * vbn ~ 0.8 V holds the driver at VDS 0.28 V, 0.13 V above its Vdsat
-XMBN  vbn  VBP VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 m=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMBN  vbn  VBP VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 m=5 mult=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMBD1 vbn  vbn nb  VSS sky130_fd_pr__nfet_01v8     W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMBD2 nb   vbn nc  VSS sky130_fd_pr__nfet_01v8     W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMBD3 nc   vbn nd2 VSS sky130_fd_pr__nfet_01v8     W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -53,7 +53,7 @@ XMBD4 nd2  vbn VSS VSS sky130_fd_pr__nfet_01v8     W=0.42 L=10 ad=0.12 as=0.12 p
 XMB1  b1   VBP VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMB2  nd   VBP b1  VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * nd: the diode, ten units in parallel at 1 nA each
-XMND  nd   nd  VSS VSS sky130_fd_pr__nfet_01v8     W=1 L=10 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMND  nd   nd  VSS VSS sky130_fd_pr__nfet_01v8     W=1 L=10 m=10 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * reference sink at yr: 0.2 nA, five units in series against the diode's ten in parallel
 XMK1  yr   nd  k1  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMK2  k1   nd  k2  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -13,7 +13,7 @@
 .subckt chott_buf VDD VSS SENSE BPO FB SEL SELB OUT VBP
 
 * TAIL: 10 units, 200 nA; VSD - Vdsat 0.29 V at ss_cold with BPO at 0.545 V
-XTAIL    tail     VBP  VDD  VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 m=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTAIL    tail     VBP  VDD  VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 m=10 mult=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * STEERING: lvt switches, VSG 0.62 V at least (ff_hot) when on; 3..15 mV drop at 200 nA
 XSTEERA  source_a SEL  tail VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -44,11 +44,11 @@ XLOAD    first    mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 ad=1.16 as=
 * SECOND STAGE: 2.4 uA, gm/ID 22..25 /V (tables/gmid_nfet_01v8_lvt.txt, W=10 L=3), gm
 * 54..62 uS puts the output pole (10 pF) at 0.9 MHz; VGS within 10 mV of the diode's
 * (systematic offset < 0.2 mV); L = 3 for A2 ~ 100
-XDRIVER  OUT      first  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=3 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDRIVER  OUT      first  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=3 m=6 mult=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 125 units, 2.5 uA: the driver's current plus the load's 55 nA at 0.545 V; VSD - Vdsat
 * 0.18 V (source) and 0.57 V (cascode) at ss_cold
-XSOURCE  cascode  VBP    VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 m=125 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCASCODE OUT      VBP cascode VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 m=125 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSOURCE  cascode  VBP    VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 m=125 mult=125 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCASCODE OUT      VBP cascode VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 m=125 mult=125 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * COMPENSATION: Cc = 1.37 pF sets the unity-gain frequency to 160 kHz; Rz = 94 kOhm,
 * above 1/gm2 (17..19 kOhm), puts the zero in the left half plane at 1.5 MHz (PM +4..5

@@ -11,7 +11,7 @@ from chott.spice import Session, SpiceError
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "chott" / "gain_table.csv"
 CURVATURE = ROOT / "chott" / "curvature.toml"
-SENSOR = "@m.xchott.xchannel.xsense.xm1.msky130_fd_pr__nfet_01v8"
+IREF_A = 1e-6       # the bench reference of benches/sources.inc
 TONE_K = 0.5
 TONE_HZ = 1000.0
 TILE_DROP_V = 1e-3   # tile ground 1 mV above VSS at T2 only: the Kelvin reading must cancel it
@@ -55,20 +55,32 @@ def reading(session):
     return [trim.sense_reading(o, r) for o, r in zip(out, ref)]
 
 
+def sensor_op(session):
+    """V(SENSE) - V(SENS_S) and the sensor current, read through the tone source."""
+    session.command("op")
+    sense = session.value("v(xchott.xchannel.sense)") - session.value("v(sens_s)")
+    return sense, session.value("i(vtone)")
+
+
 def sensor_st(session, t):
     """Sensor-only ST at t: dV/dT of SENSE less r_sense x dI/dT of the sensor current.
 
     Also the whole-die slope of the tester's reading, so SEL = 0 as on the tester.
+    r_sense comes from two operating points at IREF +-1%, so no device inside the
+    drawn sensor is read.
     """
     set_code(session, 0, 0)
     session.command(f"option temp={t}")
-    session.command(f"save all {SENSOR}[id]")
+    session.command(f"alter iiref dc = {IREF_A * 1.01!r}")
+    v_up, i_up = sensor_op(session)
+    session.command(f"alter iiref dc = {IREF_A * 0.99!r}")
+    v_down, i_down = sensor_op(session)
+    session.command(f"alter iiref dc = {IREF_A!r}")
+    r_sense = (v_up - v_down) / (i_up - i_down)
     session.command(f"dc temp {t - 1} {t + 1} 1")
     sense = [s - r for s, r in zip(session.vector("v(xchott.xchannel.sense)"), session.vector("v(sens_s)"))]
-    current = session.vector(f"{SENSOR}[id]")
+    current = session.vector("i(vtone)")
     whole = reading(session)
-    session.command("op")
-    r_sense = 1.0 / (session.value(f"{SENSOR}[gm]") + session.value(f"{SENSOR}[gds]"))
     st_sensor = (sense[2] - sense[0]) / 2.0 - r_sense * (current[2] - current[0]) / 2.0
     st_whole = (whole[2] - whole[0]) / 2.0
     return st_sensor, st_whole, r_sense

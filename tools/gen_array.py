@@ -1,58 +1,160 @@
 #!/usr/bin/env python3
-"""Types out cells/chott_array.spice: the capacitor array is regular, so it is generated."""
+"""Types out cells/chott_array.spice and holds the array's unit counts, for the schematic and the layout."""
+import argparse
+import re
 import sys
+from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
 UNIT = "W=1.05 L=1.05"  # one MIM shape for every capacitor keeps the ratio free of the edge term
-C2_UNITS = 22           # ~63 fF: sense pole above 10 kHz at code 63
-CB_UNITS = 880          # gain 39.96 at code 0 with the loop's loss and 0.05 fF beside C2
-MSB_EXTRA = 2           # code 63 clears 80 by 0.14%; the step at code 32 grows to 1.22%
-BIT_UNITS = 14          # LSB 14 units: step 1.59% of the gain at code 0
+UNIT_FF_CAP_LOW = 2.17  # 1.05 um unit at cap low: fixed wiring counts most there
 BITS = 6
+STEP_MAX = 0.016
+GAIN_LOW_MAX = 40.0
+GAIN_HIGH_MIN = 80.0
 SWITCH = "W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42"
 
+# CHOSEN SET (python3 tools/gen_array.py --search)
+C2_UNITS = 11    # half the first circuit's 22: sense pole at the passive crossing
+CB_UNITS = 440   # gain 40.0 at code 0 before the loop's loss
+BIT_UNITS = 7    # LSB: step at code 0 is 7/440 = 1.59%
+MSB_EXTRA = 3    # code 63 at 80.36 before losses, so fixed wiring can be absorbed
 
-def main(path):
-    c1max = CB_UNITS + BIT_UNITS * (2**BITS - 1) + MSB_EXTRA
+# FIXED COUPLING AT VN, fF at cap low
+# Centring figures for --search: the plan's budgets until an extraction is read with
+# --couplings, which prints the drawn array's own figures.
+COUPLING_FF = {"BPO": 0.08, "SENSE": 0.5, "bit": 0.05}
+LOOP_LOSS = 0.0009  # 1/(A0 beta) at A0 = 100 dB and beta = 1/81
+
+
+def bit_units(bit, lsb=BIT_UNITS, msb_extra=MSB_EXTRA):
+    return lsb * 2**bit + (msb_extra if bit == BITS - 1 else 0)
+
+
+def capacitors(c2=C2_UNITS, cb=CB_UNITS, lsb=BIT_UNITS, msb_extra=MSB_EXTRA):
+    """Every capacitor of the array as (name, top plate, bottom plate, units)."""
+    caps = [("C2", "VN", "BPO", c2), ("CB", "VN", "SENSE", cb)]
+    bits = [bit_units(bit, lsb, msb_extra) for bit in range(BITS)]
+    caps += [(f"CK{bit}", "VN", f"bottom{bit}", bits[bit]) for bit in reversed(range(BITS))]
+    caps += [("C1P", "VP", "SENS_REF", cb + sum(bits)), ("C2P", "VP", "VCM", c2)]
+    return caps
+
+
+def gains(c2, cb, lsb, msb_extra, coupling_ff, loss, unit_ff=UNIT_FF_CAP_LOW):
+    """Closed-loop gain at every code with the fixed coupling counted in units."""
+    feedback = c2 + coupling_ff["BPO"] / unit_ff
+    base = cb + coupling_ff["SENSE"] / unit_ff
+    bits = [bit_units(bit, lsb, msb_extra) for bit in range(BITS)]
+    result = []
+    for code in range(2**BITS):
+        on = sum(units for bit, units in enumerate(bits) if code >> bit & 1)
+        result.append((base + on) / feedback * (1 - loss))
+    return result
+
+
+def margins(gain):
+    """Relative margins of G0, G63 and the largest step; all positive inside the window."""
+    step = max(later / earlier - 1 for earlier, later in zip(gain, gain[1:]))
+    return (1 - gain[0] / GAIN_LOW_MAX, gain[-1] / GAIN_HIGH_MIN - 1, 1 - step / STEP_MAX)
+
+
+def search(coupling_ff, c2_max=22):
+    """Integer sets inside the window at both ends of the budgets, best centred first."""
+    found = []
+    for c2 in range(1, c2_max + 1):
+        # LSB/Cb <= 1.6% and Cb/C2 <= 40 leave LSB near 0.64 C2
+        for lsb in range(max(1, int(0.6 * c2)), int(0.7 * c2) + 2):
+            for cb in range(int(0.95 * GAIN_LOW_MAX * c2), int(GAIN_LOW_MAX * c2) + 2):
+                for msb_extra in range(0, lsb + 1):
+                    worst = min(
+                        min(margins(gains(c2, cb, lsb, msb_extra, coupling, loss)))
+                        for coupling in ({"BPO": 0, "SENSE": 0, "bit": 0}, coupling_ff)
+                        for loss in (0.5 * LOOP_LOSS, 1.5 * LOOP_LOSS)
+                    )
+                    if worst > 0:
+                        found.append((c2, -worst, cb, lsb, msb_extra))
+    found.sort()
+    return [(c2, cb, lsb, msb_extra, -negative) for c2, negative, cb, lsb, msb_extra in found]
+
+
+def read_couplings(path):
+    """Capacitance from VN to BPO, SENSE and the bit nodes in an extracted netlist, fF."""
+    value = re.compile(r"^([0-9.eE+-]+)([fpa]?)F?$", re.IGNORECASE)
+    scale = {"a": 1e-3, "f": 1.0, "p": 1e3, "": 1e15}
+    totals = {"BPO": 0.0, "SENSE": 0.0, "bit": 0.0}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("C") or len(fields) < 4:
+            continue
+        nets = {fields[1], fields[2]}
+        if "VN" not in nets:
+            continue
+        other = (nets - {"VN"}).pop() if len(nets) == 2 else "VN"
+        match = value.match(fields[3])
+        if not match:
+            sys.exit(f"gen_array: unreadable capacitor line {line!r}")
+        ff = float(match.group(1)) * scale[match.group(2).lower()]
+        if other in ("BPO", "SENSE"):
+            totals[other] += ff
+        elif other.startswith("bottom"):
+            totals["bit"] = max(totals["bit"], ff)
+    return totals
+
+
+def write(path):
     ports = " ".join([f"S{b}" for b in reversed(range(BITS))] + [f"SB{b}" for b in reversed(range(BITS))])
     lines = [
         "* chott_array -- block 4: gain-setting capacitor array",
         "* Generated by tools/gen_array.py; edit the script, not this file.",
-        f"* Every capacitor is m copies of one {UNIT} um cap_mim_m3_1 unit (~2.88 fF at tt),",
-        "* so corner shifts of the plate edge cancel in every ratio. Bit bottom plates switch",
-        "* between SENSE and SENS_REF; VN sees the same capacitance at every code. Top plates",
-        "* (c0) face VN and VP, bottom plates the low-impedance side.",
+        f"* Every capacitor is m separate {UNIT} um cap_mim_m3_1 units (~2.88 fF at tt),",
+        "* so corner shifts of the plate edge cancel in every ratio; mult = m draws one",
+        "* mismatch per unit, as the layout has. Bit bottom plates switch between SENSE and",
+        "* SENS_REF, so VN sees the same capacitance at every code. Top plates (c0) face VN",
+        "* and VP, bottom plates the low-impedance side.",
         f".subckt chott_array SENSE SENS_REF VN VP BPO VCM {ports} VSS",
-        "",
-        "* FEEDBACK AND BASE",
-        f"XC2  VN   BPO  sky130_fd_pr__cap_mim_m3_1 {UNIT} m={C2_UNITS}   $ C2, gain 1/C2 per unit",
-        f"XCB  VN   SENSE sky130_fd_pr__cap_mim_m3_1 {UNIT} m={CB_UNITS}  $ Cb, gain 40 at code 0",
-        "",
-        "* BINARY BITS",
-        "* bottom plate to SENSE (S on) or to the Kelvin line (SB on); L = 4 um switches keep",
-        "* the off leakage out of SENSE at 3.3 pA at ff_hot (L = 1 um gave 8 pA, budget 5 pA),",
-        "* and their on-resistance, tens of kOhm, is far below the bits' 1 kHz impedance (over",
-        "* 100 MOhm for the MSB)",
     ]
-    for bit in reversed(range(BITS)):
-        units = BIT_UNITS * 2**bit + (MSB_EXTRA if bit == BITS - 1 else 0)
-        lines += [
-            f"XCK{bit} VN   bottom{bit} sky130_fd_pr__cap_mim_m3_1 {UNIT} m={units}",
-            f"XS{bit}  SENSE S{bit} bottom{bit} VSS sky130_fd_pr__nfet_01v8 {SWITCH}",
-            f"XR{bit}  SENS_REF SB{bit} bottom{bit} VSS sky130_fd_pr__nfet_01v8 {SWITCH}",
-        ]
-    lines += [
-        "",
-        "* PLUS SIDE",
-        "* C1' = C1max and C2' mirror the minus side, so a voltage between SENS_REF and VSS is",
-        "* common mode",
-        f"XC1P VP   SENS_REF sky130_fd_pr__cap_mim_m3_1 {UNIT} m={c1max}",
-        f"XC2P VP   VCM  sky130_fd_pr__cap_mim_m3_1 {UNIT} m={C2_UNITS}",
-        ".ends chott_array",
-        "",
-    ]
-    with open(path, "w") as out:
-        out.write("\n".join(lines))
+    comments = {
+        "C2": "* FEEDBACK AND BASE",
+        "CK5": "* BINARY BITS\n"
+               "* bottom plate to SENSE (S on) or to the Kelvin line (SB on); L = 4 um switches keep\n"
+               "* the off leakage out of SENSE at 3.3 pA at ff_hot (L = 1 um gave 8 pA, budget 5 pA);\n"
+               "* their on-resistance, estimated at tens of kOhm, is far below the bits' 1 kHz\n"
+               "* impedance (over 100 MOhm for the MSB)",
+        "C1P": "* PLUS SIDE\n"
+               "* C1' = C1max and C2' mirror the minus side, so a voltage between SENS_REF and VSS is\n"
+               "* common mode",
+    }
+    for name, top, bottom, units in capacitors():
+        if name in comments:
+            lines += ["", comments[name]]
+        lines.append(f"X{name:<4} {top:<3} {bottom:<8} sky130_fd_pr__cap_mim_m3_1 {UNIT} m={units} mult={units}")
+        if name.startswith("CK"):
+            bit = name[2:]
+            lines.append(f"XS{bit}  SENSE    S{bit}  bottom{bit} VSS sky130_fd_pr__nfet_01v8 {SWITCH}")
+            lines.append(f"XR{bit}  SENS_REF SB{bit} bottom{bit} VSS sky130_fd_pr__nfet_01v8 {SWITCH}")
+    lines += [".ends chott_array", ""]
+    Path(path).write_text("\n".join(lines))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("path", nargs="?", default=str(ROOT / "cells" / "chott_array.spice"))
+    parser.add_argument("--search", action="store_true", help="list the integer sets inside the gain window")
+    parser.add_argument("--couplings", metavar="SPICE", help="read VN's fixed coupling from an extracted netlist")
+    args = parser.parse_args()
+    if not (args.search or args.couplings):
+        write(args.path)
+        return
+    coupling = dict(COUPLING_FF)
+    if args.couplings:
+        coupling = read_couplings(args.couplings)
+        print("fixed coupling at VN, fF: " + ", ".join(f"{k} {v:.4f}" for k, v in coupling.items()))
+    if args.search:
+        print("c2 cb lsb msb_extra worst_margin_pct")
+        for c2, cb, lsb, msb_extra, worst in search(coupling)[:12]:
+            chosen = "  chosen" if (c2, cb, lsb, msb_extra) == (C2_UNITS, CB_UNITS, BIT_UNITS, MSB_EXTRA) else ""
+            print(f"{c2} {cb} {lsb} {msb_extra} {100 * worst:.3f}{chosen}")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "cells/chott_array.spice")
+    main()

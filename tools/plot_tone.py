@@ -26,7 +26,7 @@ def main(run, png):
     plt.xlabel("time (ms)")
     plt.ylabel("OUT - mean (mV)")
     plt.title(f"0.5 K tone at 1 kHz, tt, code {figures.get('code', '?')}: "
-              f"{figures.get('sens_mv_per_k', '?')} mV/K (schematic)", fontsize=9)
+              f"{figures.get('sens_mv_per_k', '?')} mV/K (core extracted)", fontsize=9)
     plt.grid(alpha=0.3)
     plt.tight_layout()
     Path(png).parent.mkdir(parents=True, exist_ok=True)
