@@ -54,13 +54,16 @@ plots-layout: layout
 	$(PYTHON_EXE) tools/plot_layout.py $(DRAWN)
 
 # LONGER RUNS, RECORDED IN runs/
-# each block's shortest bench once at the six crossings of signoff/crossings.toml
+# each block's shortest bench once at the six crossings of signoff/crossings.toml; a
+# bench that fails is recorded too
 crossings: layout
-	@mkdir -p runs
-	@set -e; for bench in gain st headroom pm_ota pm_buf; do \
-		signoff sim signoff/crossings.toml $$bench > runs/crossings_$$bench.log 2>&1 || echo "$$bench failed" >> runs/crossings_$$bench.log; \
+	@mkdir -p runs && rm -f runs/crossings_status.txt
+	@for bench in gain st headroom pm_ota pm_buf; do \
+		echo "signoff sim signoff/crossings.toml $$bench"; \
+		if signoff sim signoff/crossings.toml $$bench > runs/crossings_$$bench.txt 2>&1; \
+		then echo "$$bench: ran" >> runs/crossings_status.txt; \
+		else echo "$$bench: FAILED, see runs/crossings_$$bench.txt" >> runs/crossings_status.txt; fi; \
 	done
-	$(PYTHON) tools/crossings_table.py runs/crossings.md
 
 # one trim at tt, timed
 trim-time: layout

@@ -16,14 +16,29 @@ let step_max = 0
 let gain_last = 0
 let gain_code0 = 0
 let code = 0
+let supply = 0
+let level = 0
 op
+let supply = v(vdd)
 let bpo_vcm_mv = 1000*(v(xchott.xchannel.bpo) - v(vcm))
 echo "bpo_vcm_mv = $&bpo_vcm_mv"
 
 * CODE SWEEP
+* the code pins are altered, not the parameter: alterparam and reset read the whole
+* netlist again, some 2000 extracted MIM units with it, for each code
 while code < 64
-  alterparam code = $&code
-  reset
+  let level = supply*(code - 2*floor(code/2))
+  alter vd0 dc = $&level
+  let level = supply*(floor(code/2) - 2*floor(code/4))
+  alter vd1 dc = $&level
+  let level = supply*(floor(code/4) - 2*floor(code/8))
+  alter vd2 dc = $&level
+  let level = supply*(floor(code/8) - 2*floor(code/16))
+  alter vd3 dc = $&level
+  let level = supply*(floor(code/16) - 2*floor(code/32))
+  alter vd4 dc = $&level
+  let level = supply*floor(code/32)
+  alter vd5 dc = $&level
   ac lin 1 1k 1k
   let gain_now = mag(v(xchott.xchannel.bpo)/v(xchott.xchannel.sense))
   let tone_gain = mag(v(out))

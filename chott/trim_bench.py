@@ -17,7 +17,7 @@ TONE_HZ = 1000.0
 TILE_DROP_V = 1e-3   # tile ground 1 mV above VSS at T2 only: the Kelvin reading must cancel it
 SETTLE_S = 4e-3
 STOP_S = 14e-3
-STEP_S = 2e-6
+STEP_S = 5e-6         # 200 points a cycle: the trapezoid reads the amplitude 0.008% low
 
 DECK = """* trim -- production trim, then the 0.5 K tone at 1 kHz
 .include {header}

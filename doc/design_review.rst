@@ -1,35 +1,153 @@
 Design review
 =============
 
-The plan was reviewed a second time by reading it against the specification. The
-cases below held for the plan; each has the run or test that covers it.
+The plan was reviewed before the first circuit (F1 to F14), the first circuit was
+reviewed against the specification and the plan for the drawn core (R1 to R8), and the
+plan was read a second time against the specification (S1 to S3). No limit was eased.
+Each case has the run or test that covers it. "chott" is ``signoff run
+signoff/chott.toml``, in which the sensor, the mirror and the array are simulated from
+their extracted layouts and the band-pass, the buffer and the drivers from their
+schematics; "crossings" is ``signoff run signoff/crossings.toml``; the drawn blocks have
+their own runs (``signoff/chott_sense.toml``, ``chott_mirror.toml``,
+``chott_array.toml``). Figures are from the last whole run of each, named in the README.
 
 .. list-table::
    :header-rows: 1
+   :widths: 30 10 35 25
 
    * - Case
      - Severity
      - Fix or reason for none
      - Covered by
-   * - A single trim code was only checked at the corner's own temperature, so a
-       sensor with the budgeted curvature could miss the limit at the other end of
-       0 to 70 C with every row green.
+   * - F1 OTA gain error: A0 of 80 dB loses 0.85% of the gain and moves 4 dB over
+       the corners, so code 63 misses 80 at some corner
      - major
-     - The trim can return one code per temperature band; the ``band`` bench trims
-       for 0 to 70 C, holds the code and runs the tone at both edges. The sensor's
-       nonlinearity is 0.01%, far below the budgeted 0.3%, so one band serves
-       (0.52% worst, at ff_hot).
-     - ``band`` row (at most 1.5%), ``tests/test_trim.py`` band cases
-   * - Rows that the specification binds on extracted layout (st_min, nonlin,
-       noise) pass on the schematic in the models configuration.
+     - Open-loop gain over 100 dB at every corner (lvt pair L = 4 um, L = 20 um load,
+       cascoded second stage); the array centred on the measured loss of 0.16%
+       (``tools/gen_array.py --search``)
+     - chott rows gain_low and gain_high at every corner; crossings rows
+       gain_low_cross and gain_high_cross; pm_ota prints loop_gain_db
+   * - F2 fixed capacitance beside C2 does not follow the MIM corner: 1 fF moves the
+       gain 0.2% between cap corners
      - major
-     - The analog configuration of drawn blocks 1, 2 and 4 is not built yet; the
-       rows are listed as met on the schematic only, and the missing configuration
-       stands in ``signoff/pending``.
-     - ``signoff/pending`` (extracted-rows)
-   * - With SEL = 0 the buffer reads SENSE against VSS, so a tile-ground drop that
-       changes between the two tester temperatures enters the trim.
+     - Pseudo-resistor well on the stack's middle node; every MIM unit an identical
+       tile with its own VN strap; VN-BPO coupling outside the tiles 0.025 fF drawn
+       (``tools/gen_array.py --couplings`` on the extraction)
+     - chott gain rows at ss_cold (cap high) and ff_hot (cap low); chott_array rows
+       ratio_low, ratio_high, ratio_step
+   * - F3 the trim uses the chord, the rows judge the local slope
      - major
-     - The trim reads V(OUT) - V(SENS_REF) through the Kelvin line; the trim bench
-       raises the tile ground by 1 mV at 70 C only.
-     - ``trim`` and ``band`` benches, ``tests/test_trim.py`` ground-offset case
+     - Tester reads at 0 and 70 C; the chord is moved to the operating temperature
+       with the curvature taken from the extracted netlist (``make tables``)
+     - chott rows sens_tt, sens_corners, sens_trimmed and band;
+       ``tests/test_trim.py`` quadratic cases
+   * - F4 the sense pole is missing from the gain table (0.3% at code 63)
+     - minor
+     - The table holds the tone-source-to-OUT gain per code, sense pole and buffer
+       included, from the extracted netlist at tt (``chott/gain_table.csv``)
+     - chott rows sens_*; gain prints sense_pole_khz
+   * - F5 mirror drift is in the trim but not in the tone
+     - major
+     - The tone is scaled by the sensor-only ST; the mirror is one parallel unit,
+       0.03 ppm/K drawn without mismatch. The plan's 15 ppm/K at 3 sigma is missed
+       with mismatch (32 ppm/K sigma, about 0.08% of ST per sigma), listed pending
+     - chott row sens_trimmed (20 samples at each corner); chott_mirror row
+       mirror_drift; ``signoff/pending`` mirror-drift-spread
+   * - F6 tile ground bounce at the tone frequency
+     - major
+     - Kelvin line SENS_REF, pseudo-differential input, deselected bits to SENS_REF
+     - chott row bounce
+   * - F7 a 10 kOhm "source impedance" on the current reference
+     - major
+     - IREF as 1 uA with 100 MOhm and 1 pF; 10 kOhm on VCM only
+     - chott rows power and st_min (benches print iref_v and isns_na)
+   * - F8 no tail headroom for regular PMOS pairs at ss_cold
+     - major
+     - lvt input pairs, single long-L tails, low-voltage lvt cascodes
+     - chott row headroom (drawn mirror read through a probe unit at its labelled
+       nodes); crossings headroom runs (``runs/crossings_headroom.txt``)
+   * - F9 low corner unbounded below; settling after steps
+     - major
+     - Replica-biased pseudo-resistors held by a common-gate loop
+     - chott row settle; gain prints f_low_hz
+   * - F10 gmin across the pseudo-resistor rails BPO
+     - major
+     - Wells on their own terminals; gmin 1e-15 in every channel deck
+     - every channel deck prints bpo_vcm_mv
+   * - F11 tester temperatures too close
+     - minor
+     - 0 and 70 C
+     - ``tests/test_trim.py``: +0.1 K on T2 gives 0.143%
+   * - F12 the error budget did not close
+     - major
+     - \|ST\| near 1.35 mV/K, buffer loop gain over 70 dB, Kelvin trim reading
+     - chott row sens_trimmed
+   * - F13 C2 mismatch invisible to the trim
+     - major
+     - C2 and the bits from one unit, one mismatch draw per unit (``mult``); above the
+       plan's 0.1% no larger C2 was drawn, because series units would hang a floating
+       node and its bottom-plate capacitance on the ratio
+     - chott row gain_sigma (sigma/mean of the code-0 gain over 20 samples, at most
+       0.15%)
+   * - F14 noise floor and loop measured without the sensor
+     - major
+     - noise and pm_ota run the whole channel with the sensor attached
+     - chott rows noise and pm_ota
+   * - R1 sense pole at ff, 1.98 V, 70 C, res and cap high: 8.7 kHz
+     - major
+     - C2 of 11 units (Cb 440, LSB 7, MSB extra 3); the crossing kept as a corner.
+       With the array drawn the pole there is 11.6 kHz: the 10 kHz limit holds, the
+       plan's 12 kHz does not (the array's shield sheet loads SENSE), listed pending
+     - crossings row sense_pole_cross; chott row sense_pole;
+       ``signoff/pending`` sense-pole-target
+   * - R2 ``m=`` copies draw one mismatch (0.43% on C2 against 0.11%)
+     - major
+     - ``mult`` equal to ``m`` on every copy of a kit device; the drawn array has one
+       device per unit
+     - chott rows gain_sigma and sens_trimmed
+   * - R3 gain window against extracted wiring: G0 and G63 clear by 0.08% and 0.09%
+     - major
+     - MSB extra of 3 units; identical unit tiles; trunks under a SENS_REF sheet, out
+       of VN's reach. VN-to-bit coupling read per unit is 0.12 fF against the plan's
+       0.05 fF (spread between rows), listed pending; the step it protects holds
+     - chott and crossings gain rows; chott_array rows; ``signoff/pending``
+       array-bit-coupling
+   * - R4 benches read devices that extraction renumbers
+     - major
+     - Sensor current from the series source, r_sense from IREF +-1%, the mirror's
+       headroom from a probe unit set to its labelled nodes
+     - every chott row, run on the extracted sensor, mirror and array
+   * - R5 the planted array fault rebuilds only the schematic
+     - major
+     - The layout script takes its counts from ``tools/gen_array.py``; the fault's
+       build runs both
+     - chott faults msb_half_weight and bpo_strap_across_vn
+   * - R6 the model's noise is silent in transient
+     - major
+     - Not built yet: the Verilog-A model and its long records come next
+     - ``signoff/pending`` model
+   * - R7 Magic's drc(full) crashes now and then on MIM arrays
+     - minor
+     - No crash in 16 whole DRC runs of the drawn array, 38 of earlier versions and 10
+       of a 1764-unit array of the shared-plate tile; no ``tool:`` row is listed, and
+       a crash in CI would fail the chott_array run
+     - chott_array check drc
+   * - R8 two review tables in two folders; ``make demo`` rewrote a committed plot
+     - minor
+     - One ``doc/`` folder with this table; the demo writes ``build/plots/``
+     - this file; ``make demo``
+   * - S1 one trim code checked only at the corner's own temperature
+     - major
+     - The trim can return a code per band; the band bench holds one code over 0 to
+       70 C and runs the tone at both edges
+     - chott row band; ``tests/test_trim.py`` band cases
+   * - S2 rows bound on extracted layout pass on the schematic
+     - major
+     - Sensor, mirror and array drawn, extracted and simulated in every row
+     - chott rows st_min, nonlin and noise; the three drawn-block runs
+   * - S3 with SEL = 0 a tile-ground drop between the tester temperatures enters the
+       trim
+     - major
+     - The trim reads V(OUT) - V(SENS_REF); the trim bench raises the tile ground 1 mV
+       at 70 C only
+     - chott rows sens_*, band; ``tests/test_trim.py`` ground-offset case

@@ -20,11 +20,11 @@ CB_UNITS = 440   # gain 40.0 at code 0 before the loop's loss
 BIT_UNITS = 7    # LSB: step at code 0 is 7/440 = 1.59%
 MSB_EXTRA = 3    # code 63 at 80.36 before losses, so fixed wiring can be absorbed
 
-# FIXED COUPLING AT VN, fF at cap low
-# Centring figures for --search: the plan's budgets until an extraction is read with
-# --couplings, which prints the drawn array's own figures.
-COUPLING_FF = {"BPO": 0.08, "SENSE": 0.5, "bit": 0.05}
-LOOP_LOSS = 0.0009  # 1/(A0 beta) at A0 = 100 dB and beta = 1/81
+# FIXED COUPLING AT VN, fF, AND LOOP LOSS
+# Centring figures for --search, from the drawn array (--couplings on its extraction) and
+# the gain bench at tt: code 0 gives 39.913 against the extracted ratio 39.978.
+COUPLING_FF = {"BPO": 0.025, "SENSE": 0.26, "bit": 0.12}
+LOOP_LOSS = 0.0016
 
 
 def bit_units(bit, lsb=BIT_UNITS, msb_extra=MSB_EXTRA):
@@ -78,27 +78,34 @@ def search(coupling_ff, c2_max=22):
 
 
 def read_couplings(path):
-    """Capacitance from VN to BPO, SENSE and the bit nodes in an extracted netlist, fF."""
+    """Fixed capacitance from VN to BPO, SENSE and the worst bit node in an extracted netlist, fF.
+
+    Magic writes one unit per MIM line and one C line per pair of nets. The part of VN's coupling
+    that grows with a plate's units (its strap over each unit) scales like the capacitor: the least
+    coupling per unit among VN's plates is taken as the unit's own, and only the rest is fixed.
+    """
     value = re.compile(r"^([0-9.eE+-]+)([fpa]?)F?$", re.IGNORECASE)
     scale = {"a": 1e-3, "f": 1.0, "p": 1e3, "": 1e15}
-    totals = {"BPO": 0.0, "SENSE": 0.0, "bit": 0.0}
+    coupling, units = {}, {}
     for line in Path(path).read_text().splitlines():
         fields = line.split()
-        if not fields or not fields[0].upper().startswith("C") or len(fields) < 4:
+        if len(fields) < 4:
             continue
-        nets = {fields[1], fields[2]}
-        if "VN" not in nets:
+        if fields[0].upper().startswith("X") and "cap_mim" in line and fields[1] == "VN":
+            copies = re.search(r"\bm=(\d+)", line)
+            units[fields[2]] = units.get(fields[2], 0) + (int(copies.group(1)) if copies else 1)
             continue
-        other = (nets - {"VN"}).pop() if len(nets) == 2 else "VN"
+        if not fields[0].upper().startswith("C") or "VN" not in fields[1:3] or fields[1] == fields[2]:
+            continue
         match = value.match(fields[3])
         if not match:
             sys.exit(f"gen_array: unreadable capacitor line {line!r}")
-        ff = float(match.group(1)) * scale[match.group(2).lower()]
-        if other in ("BPO", "SENSE"):
-            totals[other] += ff
-        elif other.startswith("bottom"):
-            totals["bit"] = max(totals["bit"], ff)
-    return totals
+        other = fields[2] if fields[1] == "VN" else fields[1]
+        coupling[other] = coupling.get(other, 0.0) + float(match.group(1)) * scale[match.group(2).lower()]
+    per_unit = min((coupling.get(net, 0.0) / n for net, n in units.items()), default=0.0)
+    fixed = {net: ff - per_unit * units.get(net, 0) for net, ff in coupling.items()}
+    bits = [ff for net, ff in fixed.items() if net.startswith("bottom")]
+    return {"BPO": fixed.get("BPO", 0.0), "SENSE": fixed.get("SENSE", 0.0), "bit": max(bits, default=0.0)}
 
 
 def write(path):

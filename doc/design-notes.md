@@ -105,3 +105,129 @@ Cause: W = 0.42, L = 1 um switches leaked 8 pA out of SENSE at ff_hot (budget 5 
 which adds a temperature-dependent error current to the sensor's 20 nA.
 Fix: L = 4 um, 3.3 pA at ff_hot (scratch operating point, code 0); the sense pole at
 ss_cold moved from 10.87 to 10.76 kHz.
+
+## Sense pole under 10 kHz at the passive crossing
+Cause: the gain bench at ff, 1.98 V, 70 C with res and cap high gave a sense pole of
+8.7 kHz with the first array (C2 of 22 units, 5.1 pF on SENSE at code 63). The MIM unit
+gains about 30% at cap high and r_sense peaks at 70 C; the locked corners pair cap high
+with cold only.
+Fix: C2 of 11 units, Cb 440, LSB 7 and an MSB extra of 3, the one smaller integer set in
+the gain window (`python3 tools/gen_array.py --search`). Schematic, before the array was
+drawn: 15.4 kHz at that crossing and 21.4 kHz at tt (`signoff sim signoff/crossings.toml
+gain`, `signoff sim signoff/chott.toml gain --corner tt`). fL rose with the halved C2,
+6.8 Hz at tt and 12.3 Hz at ff, 70 C, 1.62 V.
+
+## Copies drawn with one mismatch
+Cause: `m=22` gives 22 copies one mismatch draw sized for one unit (0.43% sigma on C2,
+against 0.11% for 22 separate units).
+Fix: every `m=N` of a kit device also carries `mult=N`. sigma/mean of the code-0 gain
+over 20 samples is 0.068% on the schematic (`signoff sim signoff/chott.toml gain_spread
+--corner tt --samples 20`).
+
+## Benches read devices that extraction renumbers
+Cause: st, power, noise, bounce, trim and headroom read `@m...xsense.xm1[id]`, `[gm]`,
+`[gds]` and the mirror's devices; the extracted sensor is eight devices with new names.
+Fix: the sensor current is read through the series source each bench has (Vsens, Vtone),
+r_sense comes from two operating points at IREF +-1%, and the mirror's headroom from a
+probe unit outside the IP set to the voltages of the labelled nodes VDD, VBP, xi, xo and
+SENSE. The probe first had its body on its source: the lvt cascode read 766 mV of margin
+against the device's own 806 mV at ss_cold; with the body on VDD both read 805.9 mV
+(`signoff sim signoff/chott.toml headroom --corner ss_cold`, schematic).
+
+## Control-language vectors lost between analyses
+Cause: the two-point r_sense kept its operating points in `let` vectors, which belong to
+the plot of their analysis and are gone after the next `op`; the noise deck named its
+integrated plot (`setplot noise2`), and the extra analyses renumbered the plots.
+Fix: the vectors are created in the constant plot before the first analysis, and the
+noise deck reads the integrated plot, which is current after `noise`.
+
+## Sensor cell: contact ends and junction perimeters
+Cause: the first drawn sensor failed li.5, licon.7 and licon.8 where contact rows ran to
+the ends of the ring sides and the gate strip; the schematic's pd and ps left out the
+gate edge that the kit's models (permod = 1) and Magic both count.
+Fix: every contact row stays 0.12 um from its box's ends; ad=5.8 as=8.7 pd=42.32
+ps=63.48 as drawn. Two rows of four fingers sharing one gate-contact strip, 229 um2
+(`signoff run signoff/chott_sense.toml`).
+
+## Sensor bench loaded by its own bias
+Cause: the sensor-only bench fed 20 nA with 100 MOhm across SENSE, as the reference is
+fed; 3.4 nA went into the resistor and the sensor ran at 16 to 17 nA.
+Fix: 10 GOhm and 1 pF, as the mirror's cascoded output is; the row reads the sensor at
+20 nA.
+
+## Mirror cell: latch-up taps and poly contacts
+Cause: one tap strip above the main row left the cascode row's diffusion about 20 um
+away (LU.3 wants 15 um; 106 Magic errors); the VBP poly contacts sat inside psdm or
+0.125 um from it (licon.9 and psdm.5a want 0.235 um).
+Fix: the tap is a ring with a middle bar between the rows, which splits the main drain
+from the cascode source (a met1 jumper per column joins them); psdm is cut to the
+diffusion and the poly contacts moved 0.36 um from it (`signoff run
+signoff/chott_mirror.toml`).
+
+## Mirror drift with mismatch (open)
+The drawn mirror drifts 0.03 ppm/K at every corner without mismatch, but over 20
+samples at tt the drift spreads with sigma 32 ppm/K (-79 to +46 ppm/K; ratio sigma 2.1%),
+against the plan's 15 ppm/K at 3 sigma (`signoff sim signoff/chott_mirror.toml
+mirror_drift --corner tt --samples 20`). The output is one W = 0.42, L = 20 um unit
+(8.4 um2) in moderate inversion, whose current error scales about as 1/T. In the
+sensor's voltage it is n Vt times the drift, about 0.08% of ST per sigma, which the
+sens_trimmed row carries over its samples. A threefold cut needs nine times the output
+area; series stacks of units drifted 160 ppm/K systematic before. Listed in
+`signoff/pending`.
+
+## Array: via2 beside the top plate and wide met2
+Cause: Magic reads via2 0.04 um larger than drawn, so a via2 0.1 um from the capm plate
+failed capm.8 (0.14 um); empty tiles and the solid edges of the met2 sheet formed met2
+regions over 3 um wide, which need 0.28 um of spacing (m2.3ab).
+Fix: via2 0.14 um below the plate (bottom plate reaching 0.52 um below it, row pitch
+2.91 um); every tile keeps its hole in the sheet, and slits one gap beyond the outer
+rows (`signoff run signoff/chott_array.toml`).
+
+## Array: trunks seen from VN
+Cause: met1 trunks under the rows picked up about 10 aF from VN for each column gap they
+crossed; met4 shields over the gaps barely helped. Magic's per-unit coupling from VN
+(about 193 aF) also moved by up to 3 aF with a unit's neighbouring trunks, which took
+the code-0 ratio to 40.015.
+Fix: a met2 sheet on SENS_REF between the trunks and the plates, with a hole under each
+plate, and SENS_REF guard lines so that every trunk has the same neighbours. The
+extracted ratio is 39.971 to 39.983 at code 0 over the corners, 80.30 to 80.33 at code
+63, step 1.591% (`signoff run signoff/chott_array.toml`).
+
+## Array: BPO coupled to the bit nodes
+Cause: BPO's trunk ran beside bit trunks and coupled 16.5 fF to them; at code 63 that
+capacitance sits between BPO and SENSE and loads SENSE about 81-fold through the gain.
+Fix: guards on both sides of BPO's trunk, and BPO rises on met3 over the sheet outside
+the array: 3.1 fF is left, plate to plate with C2's neighbours.
+
+## Array: placement changed with the hash seed
+Cause: sorting a set of nets with tied keys gave a different slot order with each Python
+hash seed, so two builds of one commit drew different arrays.
+Fix: names break the ties; the GDS is the same under every seed.
+
+## Array: the sheet loads SENSE (open)
+The sheet, guards and trunks add 1.23 pF to SENSE at code 63, about 48% of the units'
+own capacitance at tt. The sense pole with the extracted array is 15.3 kHz at tt and
+11.6 kHz at the passive crossing (ff, 1.98 V, 70 C, res and cap high), which meets the
+specification's 10 kHz but not the plan's 12 kHz. A version without guards loaded SENSE
+with 1.14 pF but put code 0 over 40; taking the sheet away needs rows of a single net,
+which the common-centroid centre row does not allow. Listed in `signoff/pending`.
+
+## Array: bit coupling read per unit
+`tools/gen_array.py --couplings` subtracts the least per-unit coupling among VN's plates
+and calls the rest fixed. Read so, VN to a bit node is 0.12 fF, over the plan's 0.05 fF;
+it is the spread of about 0.6 aF per unit between rows, not wiring outside the tiles.
+The code-0 step, which that budget protects, is 1.5911% extracted at every corner.
+Listed in `signoff/pending`.
+
+## Magic's DRC on the MIM array
+Magic 8.3.629's drc(full) crashed in 0 of 16 whole DRC runs of the final array and 0 of
+38 runs of earlier versions of the same tile, and 0 of 10 runs of a 1764-unit array of
+the shared-plate tile. The crash was not reproduced here, so no tile is claimed to
+avoid it; no `tool:` row is listed.
+
+## Array placement dropped units with two odd counts
+Cause: the centre row's free tiles were listed from the left half only, and their mirror
+tiles could already hold a triple of another odd net; with only two odd counts (an MSB
+extra of 0) the mirror overwrote two units of the LSB (`tests/test_layout.py`).
+Fix: a centre-row tile is free only when its mirror is free too, and the placement stops
+with an error when any net does not get all its units. The drawn array is unchanged.
