@@ -28,47 +28,67 @@ steps of at most 1.6%. The ports of the top cell `chott` are
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads (no block is drawn
-yet), from `signoff run signoff/chott.toml` unless the run column says otherwise.
-Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high), ff_hot (ff,
-1.98 V, 70 C, res and cap low).
+The sensor, the mirror and the array with its switches are drawn (`layout/chott_layout.py`)
+and every row of `signoff run signoff/chott.toml` simulates their extracted netlists
+(capacitance only); the band-pass, the buffer and the switch drivers are simulated from
+their schematics with junction areas and estimated top-level wire loads. "extracted" in
+the source column means that the drawn cells of the row are extracted. Corners: tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high), ff_hot (ff, 1.98 V, 70 C,
+res and cap low). The run is `signoff run signoff/chott.toml` unless the run column names
+another configuration.
 
 | row | limit | value | corner | source | run |
 |---|---|---|---|---|---|
-| st_min, \|ST\| | at least 1.0 mV/K | 1.346 mV/K | ss_cold (worst) | schematic | `st` |
-| nonlin | at most 1% of span (stretch 0.5%) | 0.024% | ff_hot (worst) | schematic | `st` |
-| sens_tt | 80 mV/K within 1.5% | 80.20 mV/K | tt | schematic | `trim` |
-| sens_corners | 80 mV/K within 1.5% | 80.08 to 80.23 mV/K | every corner | schematic | `trim` |
-| sens_trimmed | 80 mV/K within 1.5% | 79.62 to 80.80 mV/K | 20 samples at each corner | schematic | `trim` |
-| noise | at most 50 mK (stretch 25 mK) | 12.9 mK | ff_hot (worst) | schematic | `noise` |
-| pm_ota | at least 55 deg | 71.9 deg | ss_cold (worst) | schematic | `pm_ota` |
-| pm_buf | at least 55 deg | 64.8 deg | ff_hot (worst) | schematic | `pm_buf` |
-| power | at most 30 uW | 11.5 uW | tt | schematic | `power` |
-| gain_low | at most 40 | 39.968 | ss_cold (worst) | schematic | `gain` |
-| gain_high | at least 80 | 80.075 | ff_hot (worst) | schematic | `gain` |
-| gain_step | at most 1.6% | 1.591% | tt (worst) | schematic | `gain` |
-| sense_pole | at least 10 kHz | 10.76 kHz | ss_cold (worst) | schematic | `gain` |
+| st_min, \|ST\| | at least 1.0 mV/K | 1.3458 mV/K | ss_cold (worst) | extracted | `st` |
+| nonlin | at most 1% of span (stretch 0.5%) | 0.024% | ff_hot (worst) | extracted | `st` |
+| sens_tt | 80 mV/K within 1.5% | 80.15 mV/K | tt | extracted | `trim` |
+| sens_corners | 80 mV/K within 1.5% | 80.00 to 80.23 mV/K | every corner | extracted | `trim` |
+| sens_trimmed | 80 mV/K within 1.5% | 79.67 to 80.50 mV/K (worst +0.63%, ss_cold sample 18) | 20 samples at each corner | extracted | `trim` |
+| noise | at most 50 mK (stretch 25 mK) | 14.0 mK | ff_hot (worst) | extracted | `noise` |
+| pm_ota | at least 55 deg | 90.2 deg | ff_hot (worst) | extracted | `pm_ota` |
+| pm_buf | at least 55 deg | 66.5 deg | ff_hot (worst) | extracted | `pm_buf` |
+| power | at most 30 uW | 11.5 uW | tt | extracted | `power` |
+| gain_low | at most 40 | 39.927 | ss_cold (worst) | extracted | `gain` |
+| gain_high | at least 80 | 80.141 | ff_hot (worst) | extracted | `gain` |
+| gain_step | at most 1.6% | 1.5911% | ff_hot (worst) | extracted | `gain` |
+| sense_pole | at least 10 kHz | 14.2 kHz | ss_cold (worst) | extracted | `gain` |
 | model_agree | at most 2% | not built | | | pending |
 | logic_bench, flow_setup, flow_hold, flow_route | 0 failures, no negative slack, no violation | not built | | | pending |
-| headroom (own row) | at least 50 mV | 61.2 mV | ff_hot (worst) | schematic | `headroom` |
-| settle (own row) | at most 1 s | 41 ms | ss_cold (worst) | schematic | `settle` |
-| bounce (own row) | at most 7.5 mK | 1.75 mK | ff_hot (worst) | schematic | `bounce` |
-| band (own row) | at most 1.5% | 0.52% | ff_hot (worst) | schematic | `band` |
+| headroom (own row) | at least 50 mV | 61.2 mV | ff_hot (worst) | extracted | `headroom` |
+| settle (own row) | at most 1 s | 18 ms | ff_hot (worst) | extracted | `settle` |
+| bounce (own row) | at most 7.5 mK | 2.1 mK | ff_hot (worst) | extracted | `bounce` |
+| gain_sigma (own row) | sigma/mean at most 0.15% | 0.102% | tt, 20 samples | extracted | `gain_spread` |
+| band (own row) | at most 1.5% | 0.38% | ff_hot (worst) | extracted | `band` |
+| sense_pole_cross (own row) | at least 10 kHz | 11.6 kHz | ff, 1.98 V, 70 C, res and cap high | extracted | `signoff run signoff/crossings.toml` |
+| gain_low_cross, gain_high_cross, step_cross (own rows) | 40, 80, 1.6% | 39.919, 80.135, 1.5911% | six crossings | extracted | `signoff run signoff/crossings.toml` |
+| sensor alone, \|ST\| at 20 nA | 1.2 to 1.4 mV/K | 1.3467 to 1.3481 mV/K | every corner | extracted | `signoff run signoff/chott_sense.toml` |
+| mirror alone, drift of the 1:50 ratio | at most 15 ppm/K | 0.016 to 0.030 ppm/K | every corner | extracted | `signoff run signoff/chott_mirror.toml` |
+| array alone, C1/C2 at codes 0 and 63, step | 40, 80, 1.6% | 39.983, 80.304, 1.5911% | every corner | extracted | `signoff run signoff/chott_array.toml` |
+
+Drawn cells: chott_sense 18.9 x 12.1 um (229 um2), chott_mirror 41.2 x 45.1 um,
+chott_array with its switches 150.7 x 125.4 um; each passes DRC in KLayout's and
+Magic's decks and LVS in its own configuration. Pictures are in `doc/plots/`.
 
 Rows not yet met, and parts not built yet, are listed in `signoff/pending`, which CI
-prints. The specification binds st_min, nonlin and noise on extracted layout; they are
-met here on the schematic only.
+prints. Three figures of the plan (not of the specification) are missed and listed
+there: the mirror's drift spread with mismatch, the 12 kHz sense-pole target at the
+passive crossing (11.6 kHz) and the fixed VN-to-bit coupling of the array. The
+design notes (`doc/design-notes.md`) give each with its cause.
 
 ## Set-up
 
 ```
-make demo    # trim, 0.5 K tone and lock-in at tt; writes docs/plots/tone_tt.png
-make test    # pytest, signoff/pending, signoff run on each configuration (CI)
+make demo    # trim, 0.5 K tone and lock-in at tt; writes build/plots/tone_tt.png
+make test    # pytest, the layouts, signoff/pending, signoff run on each configuration (CI)
 ```
 
-Other targets: `make gmid` (gm/ID tables from kit sweeps), `make array` (types out
-the capacitor array), `make tables` (trim gain table and curvature from the typical
-schematic), `make trim-time` (times one trim run at tt, into `runs/`).
+Other targets: `make layout` (writes `build/gds/` for the three drawn cells), `make gmid`
+(gm/ID tables from kit sweeps), `make array` (types out the capacitor array's schematic;
+`python3 tools/gen_array.py --search` lists the integer sets of the gain window),
+`make tables` (trim gain table and curvature from the typical corner, drawn cells
+extracted), `make plots-layout` (the layout pictures in `doc/plots/`), `make crossings`
+(each block's shortest bench at the six crossings, into `runs/`) and `make trim-time`
+(one trim run at tt, timed, into `runs/`).
 
 ## Tools
 
@@ -76,20 +96,22 @@ schematic), `make trim-time` (times one trim run at tt, into `runs/`).
   signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45 with libngspice (the trim bench drives one session through ctypes), the
   SKY130 kit in `$PDK_ROOT` (sky130A: sky130_fd_pr models, sky130_fd_sc_hd inverters).
+- Magic, Netgen and KLayout, which `signoff` runs for DRC, LVS and extraction; the
+  KLayout Python module (`$PYTHON_EXE`) for the layout pictures.
 - Python 3.11 with NumPy; `make test` builds a virtual environment in `.venv` with
-  pytest, NumPy and Matplotlib from PyPI.
+  pytest, NumPy, Matplotlib and gdstk from PyPI.
 
 ## Folders
 
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block, and the top `chott.spice` |
+| `layout/` | `chott_layout.py`, the gdstk script that draws the sensor, the mirror and the array |
 | `benches/` | ngspice decks, one per figure group, and the shared bench sources |
 | `chott/` | the trim procedure, the lock-in, the trim bench driver, the committed gain table and curvature |
 | `tests/` | pytest tests; `tests/cases/` holds their self-written inputs |
-| `tools/` | generators: gm/ID sweep, capacitor array, trim data, tone plot |
+| `tools/` | generators: gm/ID sweep, capacitor array, trim data, tone and layout plots |
 | `tables/` | gm/ID tables written by `tools/gmid.py` |
-| `signoff/` | the configuration, the locked limits copy, the pending list and the planted faults |
-| `docs/` | design notes, the review table and plots |
-| `doc/` | the design review of the plan |
+| `signoff/` | the configurations, the locked limits copy, the pending list and the planted faults |
+| `doc/` | design notes, the design review table and plots |
 | `runs/` | results of make targets too long for CI |

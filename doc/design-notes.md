@@ -231,3 +231,19 @@ tiles could already hold a triple of another odd net; with only two odd counts (
 extra of 0) the mirror overwrote two units of the LSB (`tests/test_layout.py`).
 Fix: a centre-row tile is free only when its mirror is free too, and the placement stops
 with an error when any net does not get all its units. The drawn array is unchanged.
+
+## Crossings with the core drawn
+Each block's shortest bench ran once at the six crossings of `signoff/crossings.toml`
+with the sensor, mirror and array extracted (`make crossings`, `runs/crossings_*.txt`).
+Every case held: |ST| 1.3453 to 1.3470 mV/K, headroom 61.1 mV at least (ff, 70 C,
+1.62 V), pm_ota 91.0 deg and pm_buf 69.3 deg at least, gain 39.887 to 39.919 at code 0
+and 80.135 to 80.201 at code 63, step 1.5911% at most. The sense pole at ff, 1.98 V,
+70 C, res and cap high is 11.6 kHz; it and the gain rows stay as rows of
+`signoff/crossings.toml`, which CI runs.
+
+## Trim bench time with the array extracted
+Cause: one trim at tt took 35 s with the extracted array against 11 s on the schematic;
+the 1 kHz tone was integrated at 2 us steps, 500 points a cycle.
+Fix: 5 us steps, 200 points a cycle, 25 s; the trapezoid then reads the amplitude about
+0.008% low (10 us read 0.036% low against 2 us, `signoff sim signoff/chott.toml trim
+--corner tt --samples 0`).
