@@ -43,13 +43,13 @@ def pin(cell, layer, name, x0, y0, x1, y1):
 
 # SENSOR
 # SIZES (um)
-SENSE_W, SENSE_L, SENSE_FINGERS = 5.0, 4.0, 4      # two rows of four fingers: nf = 8, W = 40
-SENSE_SD = 0.29                        # contact strip: licon 0.17, 0.06 to each gate
-SENSE_MID = 0.70                       # between rows: poly licon 0.19 from diff, npc 0.09 from gate
-SENSE_GAP = 0.30                       # diff to tap 0.27; nsdm and psdm meet halfway
-SENSE_RING = 0.29                      # p-tap ring
-SENSE_IMP = 0.125                      # psdm past the tap
-SENSE_CUT = 0.17                       # licon and mcon
+SENSE_W, SENSE_L, SENSE_FINGERS = 5.0, 4.0, 4  # two rows of four fingers: nf = 8, W = 40
+SENSE_SD = 0.29                                # contact strip: licon 0.17, 0.06 to each gate
+SENSE_MID = 0.70                               # between rows: poly licon 0.19 from diff, npc 0.09 from gate
+SENSE_GAP = 0.30                               # diff to tap 0.27; nsdm and psdm meet halfway
+SENSE_RING = 0.29                              # p-tap ring
+SENSE_IMP = 0.125                              # psdm past the tap
+SENSE_CUT = 0.17                               # licon and mcon
 
 
 def sense_cuts(cell, layer, x0, y0, x1, y1, pitch):
@@ -128,29 +128,29 @@ def draw_sense(library):
 
 
 # MIRROR
-MIRROR_UNITS = 51              # 50 input units and the output unit in the centre
+MIRROR_UNITS = 51    # 50 input units and the output unit in the centre
 MIRROR_W, MIRROR_L = 0.42, 20.0
-MIRROR_LC = 0.17               # licon and mcon
-MIRROR_PITCH = 0.69            # diff 0.42 + spacing 0.27
-MIRROR_SD = 0.36               # source or drain: one licon row
-MIRROR_GAP = 1.00              # dummy to first unit: VBP poly contact 0.235 clear of psdm (licon.9)
+MIRROR_LC = 0.17     # licon and mcon
+MIRROR_PITCH = 0.69  # diff 0.42 + spacing 0.27
+MIRROR_SD = 0.36     # source or drain: one licon row
+MIRROR_GAP = 1.00    # dummy to first unit: VBP poly contact 0.235 clear of psdm (licon.9)
 MIRROR_TAP = 0.41
-MIRROR_CLEAR = 0.40            # diff to tap
+MIRROR_CLEAR = 0.40  # diff to tap
 
 # ROWS, BOTTOM UP
 # One tap within 15 um of every source and drain (LU.3) needs a tap bar beside each
 # row of them: the 20 um gates put the middle node 20 um from the top and bottom.
 MIRROR_TAP_BOT = 0.0
-MIRROR_CAS_D = MIRROR_TAP_BOT + MIRROR_TAP + MIRROR_CLEAR           # cascode drain: VBP, ISNS
+MIRROR_CAS_D = MIRROR_TAP_BOT + MIRROR_TAP + MIRROR_CLEAR   # cascode drain: VBP, ISNS
 MIRROR_CAS_G = MIRROR_CAS_D + MIRROR_SD
 MIRROR_CAS_S = MIRROR_CAS_G + MIRROR_L
 MIRROR_TAP_MID = MIRROR_CAS_S + MIRROR_SD + MIRROR_CLEAR
-MIRROR_MAIN_D = MIRROR_TAP_MID + MIRROR_TAP + MIRROR_CLEAR          # main drain: xi, xo
+MIRROR_MAIN_D = MIRROR_TAP_MID + MIRROR_TAP + MIRROR_CLEAR  # main drain: xi, xo
 MIRROR_MAIN_G = MIRROR_MAIN_D + MIRROR_SD
 MIRROR_MAIN_S = MIRROR_MAIN_G + MIRROR_L
 MIRROR_TAP_TOP = MIRROR_MAIN_S + MIRROR_SD + MIRROR_CLEAR
 MIRROR_HEIGHT = MIRROR_TAP_TOP + MIRROR_TAP
-MIRROR_LVTN_EDGE = MIRROR_CAS_S + MIRROR_SD + 0.20           # 0.56 past the cascode gates, 1.37 short of the main ones (lvtn.3a: 0.36)
+MIRROR_LVTN_EDGE = MIRROR_CAS_S + MIRROR_SD + 0.20          # 0.56 past the cascode gates, 1.37 short of the main ones (lvtn.3a: 0.36)
 
 
 def mirror_square(cell, layer, x, y, half):
@@ -256,14 +256,14 @@ def draw_mirror(library):
 
 # ARRAY
 # UNIT TILE, um from the lower-left corner of its top plate
-ARRAY_CAP = 1.05                          # cap_mim_m3_1 W = L of every unit
-ARRAY_PX, ARRAY_PY = 2.53, 2.91                 # another net's plate 1.34 from a top plate (Magic capm.11)
-ARRAY_PLATE = (-0.14, -0.52, 1.19, 1.25)  # met3 bottom plate: room for via2 below the top plate, trunks above
-ARRAY_STRAP = (0.36, 0.69)                # met4 over the via3 in the top plate's centre
-ARRAY_SLOTS = (-0.22, 0.18, 0.58, 0.98)   # met1 trunks under a row, one per net of that row
-ARRAY_GAP = ARRAY_PY - ARRAY_PLATE[3] + ARRAY_PLATE[1]      # met3 gap between rows
-ARRAY_W, ARRAY_H = 23, 39                       # tiles of each side, odd so that the centre is a tile
-ARRAY_HALO = 8.2                          # Magic couples nothing beyond 8 um: no wiring that near VN or VP
+ARRAY_CAP = 1.05                                        # cap_mim_m3_1 W = L of every unit
+ARRAY_PX, ARRAY_PY = 2.53, 2.91                         # another net's plate 1.34 from a top plate (Magic capm.11)
+ARRAY_PLATE = (-0.14, -0.52, 1.19, 1.25)                # met3 bottom plate: room for via2 below the top plate, trunks above
+ARRAY_STRAP = (0.36, 0.69)                              # met4 over the via3 in the top plate's centre
+ARRAY_SLOTS = (-0.22, 0.18, 0.58, 0.98)                 # met1 trunks under a row, one per net of that row
+ARRAY_GAP = ARRAY_PY - ARRAY_PLATE[3] + ARRAY_PLATE[1]  # met3 gap between rows
+ARRAY_W, ARRAY_H = 23, 39                               # tiles of each side, odd so that the centre is a tile
+ARRAY_HALO = 8.2                                        # Magic couples nothing beyond 8 um: no wiring that near VN or VP
 
 # CUTS: size, layer below and its half pad, layer above and its half pad
 ARRAY_CUTS = {
