@@ -82,6 +82,10 @@ make demo    # trim, 0.5 K tone and lock-in at tt; writes build/plots/tone_tt.pn
 make test    # pytest, the layouts, signoff/pending, signoff run on each configuration (CI)
 ```
 
+A whole `.ci/run` on a clean clone with an empty HOME took 10.7 minutes on 8 cores:
+`signoff run` took 479 s on chott (the three planted faults included), 37 s on
+chott_array, 7 s each on chott_mirror and chott_sense, and 86 s on crossings.
+
 Other targets: `make layout` (writes `build/gds/` for the three drawn cells), `make gmid`
 (gm/ID tables from kit sweeps), `make array` (types out the capacitor array's schematic;
 `python3 tools/gen_array.py --search` lists the integer sets of the gain window),
