@@ -247,3 +247,18 @@ the 1 kHz tone was integrated at 2 us steps, 500 points a cycle.
 Fix: 5 us steps, 200 points a cycle, 25 s; the trapezoid then reads the amplitude about
 0.008% low (10 us read 0.036% low against 2 us, `signoff sim signoff/chott.toml trim
 --corner tt --samples 0`).
+
+## Layout cell written twice
+Cause: the array's drawing code made its cell with `library.new_cell`, and the script's
+writer added the cell to the library again; the GDS held two cells of one name and
+could not be read.
+Fix: every drawing function makes a free `gdstk.Cell`, which the writer adds once.
+
+## Operating-point guesses tried and dropped
+Cause: each operating point of the channel takes ngspice about 1700 iterations (the nA
+bias stacks of the band-pass), which dominates the 64-code gain sweep.
+A `.nodeset` of the typical operating point inside chott_bpf and chott_buf cut it to
+under 20 iterations at tt only when given to 0.1 mV; at ff_hot the same guess took 1240
+iterations, and rounded to 10 mV it helped at one corner and not the other. It was
+taken out: a guess that helps by luck is no fix. The gain sweep now alters the code
+pins instead of re-reading the netlist per code (96 s to 80 s at tt).
