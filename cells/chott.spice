@@ -3,6 +3,10 @@
 * mirror's diode node (VBP); the tails of the band-pass and the buffer mirror from it.
 * chott_channel brings out both feedback loops (FB of the buffer, VN on either side) so
 * the stability benches can break them; chott closes them.
+* The switch drivers are a level above their kit cells, which the sign-off netlist gives
+* extracted, so they come in here rather than from the sign-off netlist.
+.include chott_ctrl.spice
+
 .subckt chott_channel VDD VSS IREF VCM SENS_S SENS_REF D5 D4 D3 D2 D1 D0 SEL OUT FB VN VN_OTA
 XMIRROR VDD IREF SENSE chott_mirror
 XSENSE  SENSE SENS_S chott_sense
