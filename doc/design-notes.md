@@ -262,3 +262,27 @@ under 20 iterations at tt only when given to 0.1 mV; at ff_hot the same guess to
 iterations, and rounded to 10 mV it helped at one corner and not the other. It was
 taken out: a guess that helps by luck is no fix. The gain sweep now alters the code
 pins instead of re-reading the netlist per code (96 s to 80 s at tt).
+
+## Delay buffers on the drivers' ports
+Cause: the stock flow's `buffer_ports` put `clkdlybuf4s15_1` on every port of
+chott_ctrl, 0.36 to 0.54 ns each at the slow corner, for no use.
+Fix: `BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2` (rtl/config.mk); setup
+slack at slow went from 5.00 to 5.43 ns (`signoff sim signoff/chott.toml flow`).
+
+## Extracted kit cells hidden under chott_ctrl
+Cause: with chott_ctrl listed among the sign-off library's cells, signoff put the kit's
+schematic of its child cells inside it, so the kit cells extracted with capacitance
+never reached the simulated netlist.
+Fix: chott_ctrl left the library's cells; `cells/chott.spice` includes it, and the two
+kit cells it uses are listed with `parasitics = "c"`. The run's cells.spice names them
+as extracted by Magic.
+
+## No slack per corner from the stock report
+Cause: this OpenROAD's `report_worst_slack` has no `-corner` option (STA-0562), and the
+flow stopped in the hook that reads each corner's slack.
+Fix: `rtl/corner_slack.tcl` uses `report_checks -scenes CORNER -format slack_only`.
+
+## The drivers' routed wiring is not simulated
+The flow's routed wiring of chott_ctrl (its SPEF) is not in `cells/chott_ctrl.spice`;
+only the kit cells' own extracted capacitance is. The drivers hold static switch gates,
+so the wiring changes no settled figure; it is written down here as not simulated.
