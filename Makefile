@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := chott_sense chott_mirror chott_array
 TRIM_RUN := build/signoff/chott.sim.trim/spec/trim/tt
 
-.PHONY: demo test venv pytest pending layout signoff gmid tables array plots-layout crossings trim-time ctrl clean
+.PHONY: demo test venv pytest pending layout signoff gmid tables array plots-layout crossings trim-time ctrl plots clean
 
 $(VENV_PYTHON):
 	$(PYTHON) -m venv $(VENV)
@@ -64,6 +64,22 @@ ctrl:
 	  echo "// Do not edit: tools/gen_ctrl.py writes cells/chott_ctrl.spice from it."; \
 	  cat $(CTRL_RUN)/results/sky130hd/chott_ctrl/base/6_final.v; } > rtl/chott_ctrl.gates.v
 	$(PYTHON) tools/gen_ctrl.py
+
+# DATASHEET PLOTS
+# st, gain, noise and trim once each at tt, one at a time, drawn into doc/plots/ with the
+# layouts; the histogram reads runs/model_mc.csv (make model-mc) and fails when it is missing
+PLOTS_RUN = build/signoff/chott.sim.$(1)/spec/$(1)/tt
+
+plots: layout plots-layout
+	signoff sim signoff/chott.toml st --corner tt --samples 0
+	$(VENV_PYTHON) tools/plot_datasheet.py st $(call PLOTS_RUN,st) doc/plots/st_tt.png
+	signoff sim signoff/chott.toml gain --corner tt --samples 0
+	$(VENV_PYTHON) tools/plot_datasheet.py gain $(call PLOTS_RUN,gain) doc/plots/gain_tt.png doc/plots/response_tt.png
+	signoff sim signoff/chott.toml noise --corner tt --samples 0
+	$(VENV_PYTHON) tools/plot_datasheet.py noise $(call PLOTS_RUN,noise) doc/plots/noise_tt.png
+	signoff sim signoff/chott.toml trim --corner tt --samples 0
+	$(VENV_PYTHON) tools/plot_tone.py $(TRIM_RUN) doc/plots/tone_tt.png
+	$(VENV_PYTHON) tools/plot_datasheet.py mc runs/model_mc.csv doc/plots/model_mc_sens.png
 
 # LONGER RUNS, RECORDED IN runs/
 # each block's shortest bench once at the six crossings of signoff/crossings.toml; a

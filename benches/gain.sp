@@ -43,6 +43,7 @@ while code < 64
   let gain_now = mag(v(xchott.xchannel.bpo)/v(xchott.xchannel.sense))
   let tone_gain = mag(v(out))
   echo tone_gain_code{$&code} = $&tone_gain
+  echo bpf_gain_code{$&code} = $&gain_now
   if code = 0
     let gain_code0 = gain_now
   else
@@ -82,5 +83,23 @@ let f_high_khz = f_high/1000
 echo "sense_pole_khz = $&sense_pole_khz"
 echo "f_low_hz = $&f_low_hz"
 echo "f_high_khz = $&f_high_khz"
+
+* RESPONSES FOR THE DATASHEET PLOT
+* response_codeN.txt in the run folder: |V(BPO)/V(SENSE)| and |V(OUT)/V(tone)| at codes 63 and 0
+set wr_singlescale
+set wr_vecnames
+let bpf_mag = mag(v(xchott.xchannel.bpo)/v(xchott.xchannel.sense))
+let out_mag = mag(v(out))
+wrdata response_code63.txt bpf_mag out_mag
+alter vd0 dc = 0
+alter vd1 dc = 0
+alter vd2 dc = 0
+alter vd3 dc = 0
+alter vd4 dc = 0
+alter vd5 dc = 0
+ac dec 20 0.1 2meg
+let bpf_mag = mag(v(xchott.xchannel.bpo)/v(xchott.xchannel.sense))
+let out_mag = mag(v(out))
+wrdata response_code0.txt bpf_mag out_mag
 .endc
 .end

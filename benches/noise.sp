@@ -34,5 +34,21 @@ if mk > noise_worst
   let noise_worst = mk
 end
 echo "noise_mk = $&noise_worst"
+
+* SPECTRA FOR THE DATASHEET PLOT
+* noise_codeN.txt in the run folder: input-referred density in mK/rtHz, 10 Hz to 100 kHz;
+* the spectrum plot is the one before the integrated plot
+set wr_singlescale
+set wr_vecnames
+noise v(out) vtone dec 10 10 100k
+setplot previous
+let density_mk = 1000*inoise_spectrum/st_sensor
+wrdata noise_code63.txt density_mk
+alterparam code = 0
+reset
+noise v(out) vtone dec 10 10 100k
+setplot previous
+let density_mk = 1000*inoise_spectrum/st_sensor
+wrdata noise_code0.txt density_mk
 .endc
 .end

@@ -36,6 +36,15 @@ echo "nonlin_pct = $&nonlin"
 echo "st_at_0c_mv_per_k = $&st0"
 echo "st_at_70c_mv_per_k = $&st70"
 
+* SWEEP FOR THE DATASHEET PLOT
+* st_sweep.txt in the run folder: temperature, sense voltage, local |ST| and the residual
+set wr_singlescale
+set wr_vecnames
+let sense_mv = 1000*vs
+let st_local_mv_per_k = -1000*dv
+let resid_uv = 1e6*resid
+wrdata st_sweep.txt sense_mv st_local_mv_per_k resid_uv
+
 * CURVATURE OF THE TRIM READING
 * V(OUT) - V(SENS_REF) is what the tester reads; k is the quadratic through 0, 35 and 70 C
 let reading = v(out) - v(sens_ref)
