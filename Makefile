@@ -100,5 +100,27 @@ trim-time: layout
 	@echo "one trim at tt, core extracted: $$(cat runs/trim_time.seconds) s wall (signoff sim trim --corner tt --samples 0)" | tee runs/trim_time.txt
 	@rm -f runs/trim_time.seconds
 
+# THE VERILOG-A MODEL, RECORDED IN runs/
+.PHONY: model-mc lockin-long
+MC_SAMPLES := 200
+
+# the model over 200 mismatch draws at tt: the block runs of each draw, the model built
+# from them, its trim and tone (no transistor trim), two simulations at a time; a draw
+# that fails is recorded with its failure
+model-mc: layout
+	@mkdir -p runs
+	@start=$$(date +%s); status=0; \
+	signoff sim signoff/chott.toml model_mc --corner tt --samples $(MC_SAMPLES) -j 2 \
+		--out build/model_mc > runs/model_mc.log 2>&1 || status=$$?; \
+	$(PYTHON) tools/model_mc.py build/model_mc/spec/model_mc $(MC_SAMPLES) runs/model_mc.csv \
+		runs/model_mc.txt $$(( $$(date +%s) - start )) || status=1; \
+	exit $$status
+
+# long lock-in records of the model at each corner, with seeded trrandom noise at its
+# temperature input sized from its .noise density at 1 kHz
+lockin-long: layout
+	@mkdir -p runs
+	$(PYTHON) tools/lockin_long.py runs/lockin_long.csv runs/lockin_long.txt
+
 clean:
 	rm -rf build $(VENV)

@@ -96,6 +96,10 @@ class Session:
                     for index in range(length)]
         raise SpiceError(f"ngspice vector '{name}' holds no data")
 
+    def current_plot(self):
+        self.library.ngSpice_CurPlot.restype = ctypes.c_char_p
+        return self.library.ngSpice_CurPlot().decode()
+
     def value(self, name):
         return self.vector(name)[0]
 

@@ -86,12 +86,9 @@ def sensor_st(session, t):
     return st_sensor, st_whole, r_sense
 
 
-def tone(session, run, code, st_sensor, t, record=None):
-    """Channel sensitivity in mV/K at t for a 0.5 K tone scaled by the sensor-only ST."""
-    amplitude = TONE_K * abs(st_sensor)
-    set_code(session, code, 1)
-    session.command(f"option temp={t}")
-    session.command(f"alter @vtone[sin] = [ 0 {amplitude!r} {TONE_HZ} ]")
+def lock_in(session, run, source, offset, amplitude, record=None):
+    """Run the tone on the SIN source `source` and demodulate V(OUT): amplitude in V."""
+    session.command(f"alter @{source}[sin] = [ {offset!r} {amplitude!r} {TONE_HZ} ]")
     session.command(f"tran {STEP_S} {STOP_S} 0 {STEP_S}")
     session.command("linearize v(out)")
     time = session.vector("time")
@@ -102,27 +99,39 @@ def tone(session, run, code, st_sensor, t, record=None):
         with open(run / record, "w") as output:
             output.write("time_s,out_v\n")
             output.writelines(f"{t_s!r},{v!r}\n" for t_s, v in zip(time, out))
+    return result
+
+
+def tone(session, run, code, st_sensor, t, record=None):
+    """Channel sensitivity in mV/K at t for a 0.5 K tone scaled by the sensor-only ST."""
+    amplitude = TONE_K * abs(st_sensor)
+    set_code(session, code, 1)
+    session.command(f"option temp={t}")
+    result = lock_in(session, run, "vtone", 0.0, amplitude, record)
     print(f"tone at {t:g} C scaled by the sensor-only ST: {1000 * amplitude:.4f} mV "
           f"= {TONE_K} K x {1000 * abs(st_sensor):.4f} mV/K, in series with SENS_S")
     return 1000 * result.amplitude / TONE_K, result.cycles
 
 
-def tester_reads(session):
-    """V(OUT) - V(SENS_REF) with SEL = 0 at T1 and T2, the tile ground 1 mV up at T2."""
+def tester_reads(session, sweep="temp"):
+    """V(OUT) - V(SENS_REF) with SEL = 0 at T1 and T2, the tile ground 1 mV up at T2.
+
+    sweep is what sets the die temperature: ngspice's temp, or a model's input source.
+    """
     set_code(session, 0, 0)
-    session.command(f"dc temp {trim.T1_C} {trim.T2_C} {trim.T2_C - trim.T1_C}")
+    session.command(f"dc {sweep} {trim.T1_C} {trim.T2_C} {trim.T2_C - trim.T1_C}")
     v1 = reading(session)[0]
     session.command(f"alter vtile dc = {TILE_DROP_V}")
-    session.command(f"dc temp {trim.T1_C} {trim.T2_C} {trim.T2_C - trim.T1_C}")
+    session.command(f"dc {sweep} {trim.T1_C} {trim.T2_C} {trim.T2_C - trim.T1_C}")
     v2 = reading(session)[-1]
     session.command("alter vtile dc = 0")
     return v1, v2
 
 
-def start(run, header, netlist):
+def start(run, header, netlist, name="trim"):
     run.mkdir(parents=True, exist_ok=True)
     (run / ".spiceinit").write_text(SPICEINIT)
-    deck = run / "trim.sp"
+    deck = run / f"{name}.sp"
     deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, tone_hz=TONE_HZ))
     os.chdir(run)
     session = Session(run / "ngspice.log")
@@ -169,11 +178,17 @@ def main(band=False):
         report(figures)
         return
 
+    figures.update(transistor_trim(session, run, t_op, v1, v2, k, table))
+    session.close()
+    report(figures)
+
+
+def transistor_trim(session, run, t_op, v1, v2, k, table):
+    """The production trim from the tester's reads, then the tone at t_op: figures."""
     result = trim.trim(trim.T1_C, v1, trim.T2_C, v2, t_op, k, table)
     st_sensor, st_whole, r_sense = sensor_st(session, t_op)
     sens, cycles = tone(session, run, result.code, st_sensor, t_op, record="tone.csv")
-    session.close()
-    figures.update({
+    return {
         "chord_mv_per_k": -1000 * result.chord_v_per_k,
         "local_mv_per_k": -1000 * result.local_v_per_k,
         "st_whole_mv_per_k": -1000 * st_whole,
@@ -184,8 +199,7 @@ def main(band=False):
         "tone_k": TONE_K,
         "tone_cycles": cycles,
         "sens_mv_per_k": sens,
-    })
-    report(figures)
+    }
 
 
 if __name__ == "__main__":
