@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := chott_sense chott_mirror chott_array
 TRIM_RUN := build/signoff/chott.sim.trim/spec/trim/tt
 
-.PHONY: demo test venv pytest pending layout signoff gmid tables array plots-layout crossings trim-time ctrl plots clean
+.PHONY: demo test venv pytest pending layout signoff gmid tables array plots-layout crossings trim-time ctrl plots model-mc lockin-long clean
 
 $(VENV_PYTHON):
 	$(PYTHON) -m venv $(VENV)
@@ -101,16 +101,16 @@ trim-time: layout
 	@rm -f runs/trim_time.seconds
 
 # THE VERILOG-A MODEL, RECORDED IN runs/
-.PHONY: model-mc lockin-long
 MC_SAMPLES := 200
+MC_JOBS := 2
 
 # the model over 200 mismatch draws at tt: the block runs of each draw, the model built
-# from them, its trim and tone (no transistor trim), two simulations at a time; a draw
+# from them, its trim and tone (no transistor trim), MC_JOBS simulations at a time; a draw
 # that fails is recorded with its failure
 model-mc: layout
 	@mkdir -p runs
 	@start=$$(date +%s); status=0; \
-	signoff sim signoff/chott.toml model_mc --corner tt --samples $(MC_SAMPLES) -j 2 \
+	signoff sim signoff/chott.toml model_mc --corner tt --samples $(MC_SAMPLES) -j $(MC_JOBS) \
 		--out build/model_mc > runs/model_mc.log 2>&1 || status=$$?; \
 	$(PYTHON) tools/model_mc.py build/model_mc/spec/model_mc $(MC_SAMPLES) runs/model_mc.csv \
 		runs/model_mc.txt $$(( $$(date +%s) - start )) || status=1; \
