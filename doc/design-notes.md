@@ -286,3 +286,33 @@ Fix: `rtl/corner_slack.tcl` uses `report_checks -scenes CORNER -format slack_onl
 The flow's routed wiring of chott_ctrl (its SPEF) is not in `cells/chott_ctrl.spice`;
 only the kit cells' own extracted capacitance is. The drivers hold static switch gates,
 so the wiring changes no settled figure; it is written down here as not simulated.
+
+## The sense node is not one pole
+Cause: a one-pole fit of the sense node from its 1 kHz phase put the pole at 19 kHz,
+where its -3 dB point is 15.3 kHz at tt: 0.9 to 1.5 pF, growing with the code, couple
+SENSE to the source side of the sensor and put a zero near five times the pole.
+Fix: the model carries Cin(code) to ground and Cf(code) across r_sense, fitted from the
+complex response of SENSE from 100 Hz to 10 kHz at each code; its pole is within 0.6 to
+2.3% of the transistors' (`signoff sim signoff/chott.toml model`, each corner).
+
+## Model bench time
+Cause: in one session each code's operating point took 2.2 s after the tone transient,
+against 0.9 s before it, and a DC sweep in 1 K steps took 70 s, each point a full
+operating point at nA bias; the bench took 184 s of simulation at tt.
+Fix: the block runs come before the transistor trim, and the sensor is swept in 7 K
+steps (11 points for a quadratic); 64 to 89 s of simulation a corner.
+
+## Noise in the model's long records
+Cause: the model's noise sources speak only in `.noise`, and a trrandom source held
+5 us ran at 27 s per simulated second, each new sample being a breakpoint.
+Fix: trrandom held 20 us at a 10 us step, about 8 s per simulated second; its density
+at 1 kHz is then 0.13% low (sinc squared of the hold). A `.save v(out)` line in the deck
+stopped `.noise` ("no data saved"), so `tools/lockin_long.py` saves OUT by a command just
+before the transient.
+
+## Peaking at the low corner
+Observed, not a failure of a row: V(BPO)/V(SENSE) rises about 1.8 dB above its 1 kHz
+value near 18 Hz at codes 0 and 63 (`doc/plots/response_tt.png`, from the gain bench's
+response at tt), where a first-order high-pass would not. The cause was not analysed.
+At 1 kHz it is two decades away; the settle row (5.3 ms after a 2 K step at tt) covers
+the step response it shapes. The model's high-pass is first order.
