@@ -77,7 +77,8 @@ their own runs (``signoff/chott_sense.toml``, ``chott_mirror.toml``,
    * - F11 tester temperatures too close
      - minor
      - 0 and 70 C
-     - ``tests/test_trim.py``: +0.1 K on T2 gives 0.143%
+     - ``tests/test_trim.py``: +0.1 K on T2 gives 0.143%; the datasheet states the
+       tester accuracy the trim needs
    * - F12 the error budget did not close
      - major
      - \|ST\| near 1.35 mV/K, buffer loop gain over 70 dB, Kelvin trim reading
@@ -124,8 +125,12 @@ their own runs (``signoff/chott_sense.toml``, ``chott_mirror.toml``,
      - chott faults msb_half_weight and bpo_strap_across_vn
    * - R6 the model's noise is silent in transient
      - major
-     - Not built yet: the Verilog-A model and its long records come next
-     - ``signoff/pending`` model
+     - A seeded trrandom source in series with the model's temperature input, held
+       20 us, sized from the model's ``.noise`` density at 1 kHz at each corner; five
+       seeds, windows of 0.1, 1 and 10 s, each demodulated by ``chott/lockin.py``
+       (the datasheet says so)
+     - ``make lockin-long`` (``runs/lockin_long.txt``: the amplitude error's spread
+       against record length, beside the white-noise estimate)
    * - R7 Magic's drc(full) crashes now and then on MIM arrays
      - minor
      - No crash in 16 whole DRC runs of the drawn array, 38 of earlier versions and 10

@@ -11,8 +11,10 @@ tester temperatures to pick the code.
 Every figure here names its run. Unless a line says otherwise the run is
 `signoff sim signoff/chott.toml BENCH --corner tt` (tt, 1.8 V, 27 C), in which the sensor,
 the mirror and the array are simulated from their extracted layouts (capacitance only)
-and the band-pass, the buffer and the switch drivers from their schematics with estimated
-wire loads. The plots are drawn by `make plots` from the same runs.
+and the band-pass and the buffer from their schematics with estimated wire loads; the
+switch drivers are the flow's gate netlist on extracted kit cells. The plots are drawn by
+`make plots` from the same runs. The table of rows at the end is from the whole run
+`signoff run signoff/chott.toml`.
 
 ## Block diagram
 
@@ -32,8 +34,10 @@ wire loads. The plots are drawn by `make plots` from the same runs.
 ```
 
 At 1 kHz, BPO = -(C1(code)/C2) x (V(SENSE) - V(SENS_REF)). The drawn cells are
-chott_sense, chott_mirror and chott_array. chott_bpf, chott_buf and chott_ctrl (kit
-inverters) are schematics.
+chott_sense, chott_mirror and chott_array. chott_bpf and chott_buf are schematics.
+chott_ctrl is the gate netlist of the stock OpenROAD flow run on `rtl/chott_ctrl.sv`; its
+kit cells (sky130_fd_sc_hd__buf_2 and __inv_1) are simulated from the kit's layout,
+extracted with capacitance, and the routed wiring between them is not simulated.
 
 ## Ports
 
@@ -125,12 +129,22 @@ A 0.5 K tone at 1 kHz, scaled by the sensor-only ST of 1.3469 mV/K, then gives
 
 ![trimmed 0.5 K tone and its lock-in fit](plots/tone_tt.png)
 
+**Tester temperature accuracy.** An error dT1 at T1 and dT2 at T2 scales the chord, and so
+the trimmed sensitivity, by (dT2 - dT1)/70 K (`chott.trim.tester_error`; the trim test
+checks that +0.1 K at T2 gives +0.143%). Each tester temperature known to within 0.1 K
+costs at most 0.29% (opposite errors at the two insertions). The worst trimmed sample of
+the transistors is +0.63% (row sens_trimmed, below), so the 1.5% limit leaves 0.87%:
+the trim needs each tester temperature within 0.3 K (0.86% at worst); 0.1 K is the
+accuracy to ask of the tester.
+
 ## Settling
 
 BPO is settled when it stays within 20 mV of its value at the end of a 1.5 s transient
 (`settle`, code 63, SEL high). After the supply ramps from 0 V to 1.8 V in 10 us with every
 node starting at 0 V, BPO has settled 22.6 us after the ramp starts. After a 2 K step, 2.68 mV in series with
-SENS_S as sudden tile heating would give, it settles in 5.29 ms.
+SENS_S as sudden tile heating would give, it settles in 5.29 ms. Over the three corners
+the longer of the two is at most 18.1 ms, at ff_hot (row settle, below). The band-pass
+response peaks about 1.8 dB near 18 Hz (plot above); the settling figures include it.
 
 ## Power
 
@@ -138,12 +152,77 @@ The supply draws 6.397 uA on average over 1 to 3 ms of a transient at code 32 wi
 high, which is 11.515 uW at 1.8 V (`power`). This includes the 1 uA reference, which
 flows from VDD through the mirror's diode.
 
+## Switch drivers
+
+`rtl/chott_ctrl.sv` drives the array's switches and the buffer's select from the static
+pins: S5..S0 = D5..D0, SB5..SB0 = not D5..D0, SELI = SEL and SELB = not SEL. The logic
+bench (`benches/chott_ctrl_tb.sv` under Icarus, on the RTL and on the flow's gate
+netlist with the kit's Verilog models) checks all 128 input vectors against its own
+reference, a power-up check at time 0, and each pin left floating or unknown: 2016
+checks a netlist, failures = 0 (`signoff sim signoff/chott.toml logic`). The stock
+OpenROAD flow (sky130hd, `rtl/config.mk`, `python3 -m chott.flow_bench`) places and
+routes it on a 50 x 50 um die with a 10 ns virtual clock on the pin-to-switch paths
+(2 ns of input and output delay), the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) Liberty corners and a 5% derate: worst setup slack 5.427 ns (slow), worst hold
+slack 4.156 ns (fast), 0 violations after detailed routing (`flow`). Its netlist, 21
+buf_2 and 7 inv_1, is `cells/chott_ctrl.spice` (`make ctrl`).
+
+## Verilog-A model
+
+`model/chott.va` is the channel as its equations, compiled by OpenVAF into each run's
+folder. TEMP is the die temperature in C (1 V per C); D5..D0 and SEL read 1 above VDD/2.
+
+- Sensor: V(SENSE) - V(SENS_S) = V0 + ST (T - T0) + k (T - T0)^2, T0 = 35 C, behind
+  r_sense; SENSE carries Cin(code) to ground and Cf(code) across r_sense, which make the
+  sense pole and a zero near five times it.
+- Band-pass: V(BPO) = BPO_rest - G(code) s wL / ((s + wL)(1 + s/wH)) (V(SENSE) -
+  V(SENS_REF)), with G(code) = G0 plus six bit weights.
+- Buffer: offset and gain for each select, one pole.
+- Noise: white and 1/f densities referred to TEMP, in `.noise` only.
+
+The `model` bench builds the parameters at its corner and mismatch draw, in one ngspice
+session, from block runs of the transistors: a DC sweep of the sensor on the mirror from
+0 to 70 C (ST, k), AC per code (G, Cin, Cf), an AC sweep at code 63 (fL, fH, the buffer
+pole) and `.noise` (densities). It then runs the transistor trim and tone and the model's
+trim and tone, with the same procedure, table and lock-in.
+
+| corner | transistors, code | model, code | agree | G0 / G63 | fL / fH | sense pole, model / transistors | noise 0.5-2 kHz, model / transistors |
+|---|---|---|---|---|---|---|---|
+| tt | 80.153 mV/K, 31 | 80.128 mV/K, 31 | 0.032% | 39.92 / 80.19 | 6.50 Hz / 51.3 kHz | 15.17 / 15.31 kHz | 12.09 / 12.21 mK |
+| ss_cold | 80.230 mV/K, 31 | 80.192 mV/K, 31 | 0.048% | 39.93 / 80.22 | 3.57 Hz / 50.3 kHz | 14.17 / 14.26 kHz | 10.96 / 11.08 mK |
+| ff_hot | 80.001 mV/K, 31 | 79.974 mV/K, 31 | 0.034% | 39.90 / 80.14 | 13.9 Hz / 46.9 kHz | 15.61 / 15.97 kHz | 13.90 / 14.02 mK |
+
+(`signoff run signoff/chott.toml`, bench `model`; sensor, mirror and array extracted.)
+
+## Long lock-in records
+
+`make lockin-long` runs the model of each corner (no mismatch) for one 10 s record per
+seed, five seeds. The
+model's noise sources speak only in `.noise`, so the noise that the transient carries
+is a seeded trrandom source in series with TEMP, white Gaussian samples held 20 us, sized
+from the model's `.noise` density at 1 kHz (0.316 mK/rtHz at tt). Each
+record is cut into windows of 0.1, 1 and 10 s and each window is demodulated by
+`chott/lockin.py` against the model's noiseless tone (`runs/lockin_long.txt`):
+
+| corner | 0.1 s | 1 s | 10 s | white-noise estimate (0.1 / 1 / 10 s) |
+|---|---|---|---|---|
+| tt | 0.204% | 0.059% | 0.011% | 0.200 / 0.063 / 0.020% |
+| ss_cold | 0.185% | 0.054% | 0.010% | 0.182 / 0.057 / 0.018% |
+| ff_hot | 0.234% | 0.068% | 0.013% | 0.230 / 0.073 / 0.023% |
+
+The figures are the sigma of the amplitude error; the mean error is +0.015% at each
+corner and length (the same seeds at every corner), and no record failed.
+
 ## Mismatch
 
-The histogram of the trimmed sensitivity over 200 mismatch draws of the Verilog-A model
-comes from `make model-mc` (`runs/model_mc.csv`) and is drawn by `make plots` as
-`plots/model_mc_sens.png`. The model is not built yet, so neither the figure nor the plot
-exists.
+The transistor trim and tone over 20 mismatch samples at each corner give 79.67 to
+80.50 mV/K (row sens_trimmed; worst +0.63%, ss_cold sample 18).
+
+The model over 200 mismatch draws at tt (`make model-mc`: the block runs of each draw,
+the model built from them, its trim and tone; `runs/model_mc.txt`):
+MODEL_MC_FIGURES
+
+![trimmed sensitivity of the model over 200 mismatch draws](plots/model_mc_sens.png)
 
 ## Layout
 
@@ -161,3 +240,49 @@ drawn by `make plots-layout`. Sizes are the bounding boxes of those GDS files.
 ![chott_array](plots/layout_chott_array.png)
 
 ## Rows
+
+Every row of the specification and the project's own rows, from the whole run
+`signoff run signoff/chott.toml` (corners tt, ss_cold and ff_hot; "20 samples" rows draw
+mismatch at each of them), with the crossings and the drawn blocks from their own
+configurations. "extracted" means that the sensor, the mirror and the array are simulated
+from their extracted layouts, with the band-pass and the buffer as schematics and the
+drivers as the flow's netlist on extracted kit cells; "model" rows compare the
+Verilog-A model built at the corner with those transistors.
+
+| row | limit | value | worst at | source | bench |
+|---|---|---|---|---|---|
+| st_min, \|ST\| | at least 1.0 mV/K | 1.3458 mV/K | ss_cold | extracted | `st` |
+| nonlin | at most 1% of span (stretch 0.5%) | 0.024% | ff_hot | extracted | `st` |
+| sens_tt | 78.8 to 81.2 mV/K | 80.153 mV/K | tt | extracted | `trim` |
+| sens_corners | 78.8 to 81.2 mV/K | 80.001 to 80.230 mV/K | ss_cold | extracted | `trim` |
+| sens_trimmed | 78.8 to 81.2 mV/K | 79.672 to 80.502 mV/K | ss_cold sample 18 | extracted, 20 samples | `trim` |
+| noise | at most 50 mK (stretch 25 mK) | 13.98 mK | ff_hot | extracted | `noise` |
+| pm_ota | at least 55 deg | 90.2 deg | ff_hot | extracted | `pm_ota` |
+| pm_buf | at least 55 deg | 66.5 deg | ff_hot | extracted | `pm_buf` |
+| power | at most 30 uW | 11.52 uW | tt | extracted | `power` |
+| gain_low | at most 40 | 39.927 | ss_cold | extracted | `gain` |
+| gain_high | at least 80 | 80.141 | ff_hot | extracted | `gain` |
+| gain_step | at most 1.6% | 1.5911% | ff_hot | extracted | `gain` |
+| sense_pole | at least 10 kHz | 14.23 kHz | ss_cold | extracted | `gain` |
+| model_agree | at most 2% (goal 0.5%) | 0.048% | ss_cold | model against extracted | `model` |
+| logic_bench | 0 failures | 0 | (one run) | RTL and gate netlist, Icarus | `logic` |
+| flow_setup | at least 0 ns | 5.427 ns | slow corner | routed, flow's extraction | `flow` |
+| flow_hold | at least 0 ns | 4.156 ns | fast corner | routed, flow's extraction | `flow` |
+| flow_route | 0 violations | 0 | (one run) | routed | `flow` |
+| headroom (own row) | at least 50 mV | 61.2 mV | ff_hot | extracted | `headroom` |
+| settle (own row) | at most 1 s | 18.1 ms | ff_hot | extracted | `settle` |
+| bounce (own row) | at most 7.5 mK | 2.12 mK | ff_hot | extracted | `bounce` |
+| gain_sigma (own row) | sigma/mean at most 0.15% | 0.102% | tt, 20 samples | extracted | `gain_spread` |
+| band (own row) | at most 1.5% | 0.384% | ff_hot | extracted | `band` |
+| model_sens (own row) | 78.8 to 81.2 mV/K | 79.974 to 80.192 mV/K | ss_cold | model | `model` |
+| sense_pole_cross (own row) | at least 10 kHz | 11.6 kHz | ff, 1.98 V, 70 C, res and cap high | extracted | `gain`, `signoff run signoff/crossings.toml` |
+| gain_low_cross, gain_high_cross, step_cross (own rows) | 40, 80, 1.6% | 39.919, 80.135, 1.5911% | six crossings | extracted | `gain`, `signoff run signoff/crossings.toml` |
+| sensor alone, \|ST\| at 20 nA | 1.2 to 1.4 mV/K | 1.3467 to 1.3481 mV/K | every corner | extracted | `signoff run signoff/chott_sense.toml` |
+| mirror alone, drift of the 1:50 ratio | at most 15 ppm/K | 0.016 to 0.030 ppm/K | every corner | extracted | `signoff run signoff/chott_mirror.toml` |
+| array alone, C1/C2 at codes 0 and 63, step | 40, 80, 1.6% | 39.983, 80.304, 1.5911% | every corner | extracted | `signoff run signoff/chott_array.toml` |
+
+Not met, and listed in `signoff/pending` (figures of the plan, not of the
+specification): the mirror's drift spread with mismatch (32 ppm/K sigma over 20 samples
+against 15 ppm/K at 3 sigma), the 12 kHz sense-pole target at the passive crossing
+(11.6 kHz; the limit of 10 kHz holds), and the array's fixed VN-to-bit coupling read per
+unit (0.12 fF against 0.05 fF; the code step it protects holds at 1.5911%).
