@@ -220,7 +220,12 @@ The transistor trim and tone over 20 mismatch samples at each corner give 79.67 
 
 The model over 200 mismatch draws at tt (`make model-mc`: the block runs of each draw,
 the model built from them, its trim and tone; `runs/model_mc.txt`):
-MODEL_MC_FIGURES
+200 draws, no failure, every draw trimmed to code 31; mean 80.127 mV/K, sigma
+0.116 mV/K (0.145%), 79.811 to 80.458 mV/K, worst draw sample 147 at +0.572%. The run
+took 4509 s with four draws at a time (`make model-mc MC_JOBS=4`) on a machine that other
+runs shared. Every draw trims to code 31, so the spread is that of |ST| times the gain
+at code 31: the draws' spread of |ST| is finer than the 1.6% code step, and the committed
+gain table does not see a draw's array ratio.
 
 ![trimmed sensitivity of the model over 200 mismatch draws](plots/model_mc_sens.png)
 
