@@ -88,9 +88,11 @@ make demo    # trim, 0.5 K tone and lock-in at tt; writes build/plots/tone_tt.pn
 make test    # pytest, the layouts, signoff/pending, signoff run on each configuration (CI)
 ```
 
-A whole `.ci/run` on a clean clone with an empty HOME took 10.7 minutes on 8 cores:
-`signoff run` took 479 s on chott (the three planted faults included), 37 s on
-chott_array, 7 s each on chott_mirror and chott_sense, and 86 s on crossings.
+A whole `.ci/run` on a clean clone with an empty HOME took 25.6 minutes on 8 cores
+(commit 7bd6284): `signoff run` took 1288 s on chott (its rows 767 s, the five planted
+faults 520 s), 36 s on chott_array, 6 s on chott_mirror, 5 s on chott_sense and 170 s on
+crossings; every run ended SIGNOFF PASS. Most of chott's time is the 63 trims of
+sens_trimmed and the model bench at three corners.
 
 Other targets: `make layout` (writes `build/gds/` for the three drawn cells), `make gmid`
 (gm/ID tables from kit sweeps), `make array` (types out the capacitor array's schematic;
