@@ -45,7 +45,7 @@ def test_model_mc_garbled_figure_fails(tmp_path):
     folder.mkdir()
     (folder / "command.log").write_text("sens_model_mv_per_k = 80.1x\ncode_model = 31\n")
     assert model_mc.main(tmp_path, 1, tmp_path / "a.csv", tmp_path / "a.txt") == 1
-    assert "unparsed figure line" in (tmp_path / "a.csv").read_text()
+    assert "unreadable figure line" in (tmp_path / "a.csv").read_text()
 
 
 def test_lockin_windows_known_amplitude():

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Writes the trim's committed data from the typical corner, drawn cells extracted: the gain table and the curvature."""
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -9,7 +8,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/chott.toml"
 TABLE = ROOT / "chott" / "gain_table.csv"
 CURVATURE = ROOT / "chott" / "curvature.toml"
-FIGURE = re.compile(r"^([a-z0-9_]+) = (\S+)\s*$")
+sys.path.insert(0, str(ROOT))
+
+from chott import runlog  # noqa: E402
 
 
 def bench_figures(bench):
@@ -20,15 +21,10 @@ def bench_figures(bench):
     log = ROOT / "build" / "signoff" / f"chott.sim.{bench}" / "spec" / bench / "tt" / "run.log"
     if not log.exists():
         sys.exit(f"gen_trim_data: {log} is missing")
-    figures = {}
-    for line in log.read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                sys.exit(f"gen_trim_data: {log}: unreadable figure line {line!r}")
-    return figures
+    try:
+        return runlog.figures(log.read_text(), log)
+    except runlog.RunLogError as error:
+        sys.exit(f"gen_trim_data: {error}")
 
 
 def main():

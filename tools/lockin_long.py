@@ -13,7 +13,6 @@ runs of the transistors at that corner, no mismatch), run into build/lockin_long
 Usage: python3 tools/lockin_long.py CSV TXT
 """
 import math
-import re
 import statistics
 import subprocess
 import sys
@@ -24,7 +23,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from chott import lockin  # noqa: E402
+from chott import lockin, runlog  # noqa: E402
 from chott.spice import Session, SpiceError  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -36,7 +35,6 @@ HOLD_S = 20e-6         # trrandom's hold: each new sample is a breakpoint, so no
                        # its density at 1 kHz is 2 sigma^2 HOLD_S x sinc^2, 0.13% low
 TONE_K = 0.5
 TONE_HZ = 1000.0
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 DECK = """* lockin_long -- the model's 0.5 K tone at 1 kHz with seeded noise at the temperature input
 .include {card}
@@ -65,12 +63,7 @@ def build_model(corner):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     run = out / "spec" / "model_mc" / corner
     log = run / "command.log"
-    figures = {}
-    if log.exists():
-        for line in log.read_text().splitlines():
-            match = FIGURE.match(line.strip())
-            if match:
-                figures[match.group(1)] = float(match.group(2))
+    figures = runlog.figures(log.read_text(), log) if log.exists() else {}
     if result.returncode != 0 or "code_model" not in figures:
         raise RuntimeError(f"the model bench failed at {corner}: {' '.join(command)}\n"
                            f"{result.stdout[-2000:]}{result.stderr[-2000:]}")

@@ -6,12 +6,13 @@ its trim and tone). A draw with no finite figure is recorded with its failure.
 Usage: python3 tools/model_mc.py SPEC_DIR SAMPLES CSV TXT [seconds]
 """
 import math
-import re
 import statistics
 import sys
 from pathlib import Path
 
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from chott import runlog  # noqa: E402
+
 TARGET = 80.0
 
 
@@ -19,16 +20,15 @@ def draw(folder):
     log = folder / "command.log"
     if not log.exists():
         return None, None, "no command.log: the draw did not run"
-    figures = {}
+    text = log.read_text(errors="replace")
     failure = None
-    for line in log.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                failure = f"unparsed figure line {line.strip()!r}"
-        elif "failed" in line or line.startswith(("Traceback", "Error")):
+    try:
+        figures = runlog.figures(text, log)
+    except runlog.RunLogError as error:
+        figures, failure = {}, str(error)
+    for line in text.splitlines():
+        if not runlog.FIGURE.match(line.strip()) and (
+                "failed" in line or line.startswith(("Traceback", "Error"))):
             failure = failure or line.strip()
     sens, code = figures.get("sens_model_mv_per_k"), figures.get("code_model")
     if failure is None and (sens is None or code is None or not math.isfinite(sens)):

@@ -9,7 +9,6 @@
 Each title names the run; the figures in it are the ones the bench printed.
 """
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -19,6 +18,9 @@ import matplotlib.pyplot as plt
 import matplotlib.ticker
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from chott import runlog  # noqa: E402
+
 CODES = 64
 GAIN_LOW = 40.0
 GAIN_HIGH = 80.0
@@ -26,8 +28,7 @@ TARGET_MV_PER_K = 80.0
 SENS_TOLERANCE = 0.015
 NOISE_BAND_HZ = (500.0, 2000.0)
 MC_COLUMNS = ["sample", "sens_mv_per_k", "code", "status"]
-CORE = "sensor, mirror, array extracted; band-pass, buffer, drivers schematic"
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
+CORE = "sensor, mirror, array extracted; band-pass, buffer schematic; drivers on extracted kit cells"
 DPI = 100
 
 
@@ -40,15 +41,10 @@ def figures(log):
     log = Path(log)
     if not log.exists():
         raise PlotError(f"{log} is missing: the bench has not run into this folder")
-    found = {}
-    for line in log.read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise PlotError(f"{log}: unreadable figure line {line.strip()!r}") from None
-    return found
+    try:
+        return runlog.figures(log.read_text(), log)
+    except runlog.RunLogError as error:
+        raise PlotError(str(error)) from None
 
 
 def figure(found, name, log):

@@ -10,6 +10,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from chott import runlog  # noqa: E402
 from chott.lockin import demodulate  # noqa: E402
 from chott.trim_bench import SETTLE_S, TONE_HZ, TONE_K  # noqa: E402
 
@@ -19,11 +20,10 @@ def main(run, png):
     data = np.loadtxt(run / "tone.csv", delimiter=",", skiprows=1)
     if data.ndim != 2 or len(data) < 100:
         sys.exit(f"plot_tone: {run / 'tone.csv'} holds no tone record")
-    figures = {}
-    for line in (run / "command.log").read_text().splitlines():
-        name, _, value = line.partition(" = ")
-        if value:
-            figures[name.strip()] = value.strip()
+    try:
+        figures = runlog.figures((run / "command.log").read_text(), run / "command.log")
+    except runlog.RunLogError as error:
+        sys.exit(f"plot_tone: {error}")
     for name in ("code", "sens_mv_per_k"):
         if name not in figures:
             sys.exit(f"plot_tone: {run / 'command.log'} holds no figure {name}")
@@ -43,9 +43,9 @@ def main(run, png):
     peak = 1e3 * np.abs(out_v - fit.dc).max()
     plt.ylim(-1.2 * peak, 1.8 * peak)
     plt.legend(fontsize=7, loc="upper center", ncol=3)
-    plt.title(f"{TONE_K} K tone at 1 kHz, tt, code {figures['code']}: "
-              f"{figures['sens_mv_per_k']} mV/K: signoff sim trim --corner tt\n"
-              "(sensor, mirror, array extracted; band-pass, buffer, drivers schematic)", fontsize=8)
+    plt.title(f"{TONE_K} K tone at 1 kHz, tt, code {int(figures['code'])}: "
+              f"{figures['sens_mv_per_k']:.3f} mV/K: signoff sim trim --corner tt\n"
+              "(sensor, mirror, array extracted; band-pass, buffer schematic; drivers on extracted kit cells)", fontsize=8)
     plt.grid(alpha=0.3)
     plt.tight_layout()
     Path(png).parent.mkdir(parents=True, exist_ok=True)

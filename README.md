@@ -133,7 +133,7 @@ at tt, into `runs/model_mc.*`; `MC_JOBS=4` runs four at a time) and `make lockin
 | `rtl/` | `chott_ctrl.sv`, the switch drivers as logic, with the flow's configuration, constraints and generated gate netlist |
 | `layout/` | `chott_layout.py`, the gdstk script that draws the sensor, the mirror and the array |
 | `benches/` | ngspice decks, one per figure group, the shared bench sources, and the Icarus bench of the drivers |
-| `chott/` | the trim procedure, the lock-in, the trim, model, logic and flow bench drivers, the model's parameter fits, the committed gain table and curvature |
+| `chott/` | the trim procedure, the lock-in, the trim, model, logic and flow bench drivers, the model's parameter fits, the reader of bench logs, the committed gain table and curvature |
 | `tests/` | pytest tests; `tests/cases/` holds their self-written inputs |
 | `tools/` | generators: gm/ID sweep, capacitor array, trim data, driver netlist; plots; the model's 200-draw and long-record runs |
 | `tables/` | gm/ID tables written by `tools/gmid.py` |

@@ -316,3 +316,17 @@ value near 18 Hz at codes 0 and 63 (`doc/plots/response_tt.png`, from the gain b
 response at tt), where a first-order high-pass would not. The cause was not analysed.
 At 1 kHz it is two decades away; the settle row (5.3 ms after a 2 K step at tt) covers
 the step response it shapes. The model's high-pass is first order.
+
+## The noise spectrum behind the integrated plot
+Cause: after `noise`, ngspice leaves the integrated plot current, so a deck that writes
+the spectrum for the datasheet read the wrong plot.
+Fix: `benches/noise.sp` reaches the spectrum with `setplot previous`, after every use of
+the integrated plot's vectors.
+
+## Plot titles that named the drivers as schematics
+Cause: the datasheet plots' titles were written while the drivers were hand-drawn kit
+inverters and still said "drivers schematic" after the flow's netlist on extracted kit
+cells replaced them; five readers of bench logs also each parsed "name = number" lines
+in their own way.
+Fix: the titles name the drivers as extracted kit cells and the plots were redrawn by
+`make plots`; the logs are read by one parser, `chott/runlog.py`, with its own tests.
