@@ -1,105 +1,179 @@
-* gain -- closed-loop gain from the sense node to BPO at 1 kHz for all 64 codes, and the poles
-* The drive is the tone source in series with SENS_S, so SENSE is driven through the
-* sensor's own impedance; the gain is the ratio V(BPO)/V(SENSE). The gain from the tone
-* source to OUT (sense pole and buffer included) is printed per code for the trim table. gmin is lowered because
-* the pseudo-resistors are near 1 TOhm.
+* gain -- closed-loop gain from the sense bus to BPO at 1 kHz for all 64 codes, and the poles
+* Each sensor in turn is selected and driven by its own tone source (AC 1 V on Vtone{i}, the
+* others silent), so SENSE is driven through the sensor's own impedance, its line and the
+* mux; the gain is the ratio V(BPO)/V(SENSE). The gain from the tone source to OUT (sense
+* pole, line and buffer included) is printed per code for sensor 0, for the trim table.
+* The worst sensor is printed under each row's name. gmin is lowered because the
+* pseudo-resistors are near 1 TOhm.
 .include cells/chott.spice
 .option gmin=1e-15
 .param code=0 sel=1
 .include benches/sources.inc
-Xchott vdd 0 iref vcm sens_s sens_ref d5 d4 d3 d2 d1 d0 sel out chott
-Vtone sens_s 0 dc 0 ac 1
-Vref  sens_ref 0 0
+.include benches/tiles.inc
+Xchott vdd 0 iref vcm sense0 sense1 sense2 sense3 sens_ref0 sens_ref1 sens_ref2 sens_ref3
++      d5 d4 d3 d2 d1 d0 sel ss1 ss0 rst pd out refo chott
+
+Btemp temperature 0 v = temper
 
 .control
-let step_max = 0
-let gain_last = 0
-let gain_code0 = 0
-let code = 0
 let supply = 0
 let level = 0
+let gain_last = 0
+let code0_worst = 0
+let code63_worst = 1e6
+let step_worst = 0
+let pole_worst = 1e9
+let f_low_worst = 0
+let f_high_worst = 1e9
+let step_max = 0
+let code = 0
+let gain_code0 = 0
+let gain_code63 = 0
+let corner_temp = 0
+let f_low_release1 = 0
 op
 let supply = v(vdd)
+let corner_temp = v(temperature)
 let bpo_vcm_mv = 1000*(v(xchott.xchannel.bpo) - v(vcm))
 echo "bpo_vcm_mv = $&bpo_vcm_mv"
 
-* CODE SWEEP
-* the code pins are altered, not the parameter: alterparam and reset read the whole
-* netlist again, some 2000 extracted MIM units with it, for each code
-while code < 64
-  let level = supply*(code - 2*floor(code/2))
-  alter vd0 dc = $&level
-  let level = supply*(floor(code/2) - 2*floor(code/4))
-  alter vd1 dc = $&level
-  let level = supply*(floor(code/4) - 2*floor(code/8))
-  alter vd2 dc = $&level
-  let level = supply*(floor(code/8) - 2*floor(code/16))
-  alter vd3 dc = $&level
-  let level = supply*(floor(code/16) - 2*floor(code/32))
-  alter vd4 dc = $&level
-  let level = supply*floor(code/32)
-  alter vd5 dc = $&level
-  ac lin 1 1k 1k
-  let gain_now = mag(v(xchott.xchannel.bpo)/v(xchott.xchannel.sense))
-  let tone_gain = mag(v(out))
-  echo tone_gain_code{$&code} = $&tone_gain
-  echo bpf_gain_code{$&code} = $&gain_now
-  if code = 0
-    let gain_code0 = gain_now
-  else
-    let step = 100*(gain_now/gain_last - 1)
-    if step > step_max
-      let step_max = step
-    end
-    if step < 0
-      echo "gain falls from code $&code - 1 to $&code"
-      let step_max = 100
-    end
+foreach s 0 1 2 3
+  * SELECT SENSOR AND ITS TONE SOURCE
+  let level = supply*floor($s/2)
+  alter vss1 dc = $&level
+  let level = supply*($s - 2*floor($s/2))
+  alter vss0 dc = $&level
+  foreach other 0 1 2 3
+    alter vtone{$other} acmag = 0
   end
-  let gain_last = gain_now
-  let code = code + 1
+  alter vtone{$s} acmag = 1
+
+  * CODE SWEEP
+  * the code pins are altered, not the parameter: alterparam and reset read the whole
+  * netlist again, some 2000 extracted MIM units with it, for each code
+  let step_max = 0
+  let code = 0
+  while code < 64
+    let level = supply*(code - 2*floor(code/2))
+    alter vd0 dc = $&level
+    let level = supply*(floor(code/2) - 2*floor(code/4))
+    alter vd1 dc = $&level
+    let level = supply*(floor(code/4) - 2*floor(code/8))
+    alter vd2 dc = $&level
+    let level = supply*(floor(code/8) - 2*floor(code/16))
+    alter vd3 dc = $&level
+    let level = supply*(floor(code/16) - 2*floor(code/32))
+    alter vd4 dc = $&level
+    let level = supply*floor(code/32)
+    alter vd5 dc = $&level
+    ac lin 1 1k 1k
+    let gain_now = mag(v(xchott.xchannel.bpo)/v(xchott.xchannel.sense))
+    if $s = 0
+      let tone_gain = mag(v(out))
+      echo tone_gain_code{$&code} = $&tone_gain
+      echo bpf_gain_code{$&code} = $&gain_now
+    end
+    if code = 0
+      let gain_code0 = gain_now
+    else
+      let step = 100*(gain_now/gain_last - 1)
+      if step > step_max
+        let step_max = step
+      end
+      if step < 0
+        echo "sensor $s: gain falls from code $&code - 1 to $&code"
+        let step_max = 100
+      end
+    end
+    let gain_last = gain_now
+    let code = code + 1
+  end
+  let gain_code63 = gain_last
+  echo gain{$s}_code0 = $&gain_code0
+  echo gain{$s}_code63 = $&gain_code63
+  echo step{$s}_max_pct = $&step_max
+  if gain_code0 > code0_worst
+    let code0_worst = gain_code0
+  end
+  if gain_code63 < code63_worst
+    let code63_worst = gain_code63
+  end
+  if step_max > step_worst
+    let step_worst = step_max
+  end
+
+  * POLES AT CODE 63
+  * f_high is the band-pass's own upper corner, from V(BPO)/V(SENSE), without the sense pole
+  ac dec 50 0.05 10meg
+  let hs = db(v(xchott.xchannel.sense))
+  let hb = db(v(xchott.xchannel.bpo))
+  let ha = db(v(xchott.xchannel.bpo)/v(xchott.xchannel.sense))
+  meas ac sense_pole when hs=-3 cross=1
+  meas ac mid find hb at=1k
+  let edge = mid - 3
+  meas ac f_low when hb=edge cross=1
+  meas ac amp_mid find ha at=1k
+  let amp_edge = amp_mid - 3
+  meas ac f_high when ha=amp_edge cross=2
+  let sense_pole_khz = sense_pole/1000
+  let f_low_hz = f_low
+  let f_high_khz = f_high/1000
+  echo sense_pole{$s}_khz = $&sense_pole_khz
+  echo f_low{$s}_hz = $&f_low_hz
+  echo f_high{$s}_khz = $&f_high_khz
+  if sense_pole_khz < pole_worst
+    let pole_worst = sense_pole_khz
+  end
+  if f_low_hz > f_low_worst
+    let f_low_worst = f_low_hz
+  end
+  if f_high_khz < f_high_worst
+    let f_high_worst = f_high_khz
+  end
+
+  * RESPONSES FOR THE DATASHEET PLOT
+  * response_codeN.txt in the run folder, sensor 0: |V(BPO)/V(SENSE)| and |V(OUT)/V(tone)|
+  * at codes 63 and 0
+  if $s = 0
+    set wr_singlescale
+    set wr_vecnames
+    let bpf_mag = mag(v(xchott.xchannel.bpo)/v(xchott.xchannel.sense))
+    let out_mag = mag(v(out))
+    wrdata response_code63.txt bpf_mag out_mag
+    foreach bit 0 1 2 3 4 5
+      alter vd{$bit} dc = 0
+    end
+    ac dec 20 0.1 2meg
+    let bpf_mag = mag(v(xchott.xchannel.bpo)/v(xchott.xchannel.sense))
+    let out_mag = mag(v(out))
+    wrdata response_code0.txt bpf_mag out_mag
+  end
 end
-let gain_code63 = gain_last
-echo "gain_code0 = $&gain_code0"
-echo "gain_code63 = $&gain_code63"
-echo "step_max_pct = $&step_max"
+echo "gain_code0 = $&code0_worst"
+echo "gain_code63 = $&code63_worst"
+echo "step_max_pct = $&step_worst"
+echo "sense_pole_khz = $&pole_worst"
+echo "f_low_hz = $&f_low_worst"
+echo "f_high_khz = $&f_high_worst"
 
-* POLES AT CODE 63
-* f_high is the band-pass's own upper corner, from V(BPO)/V(SENSE), without the sense pole
-ac dec 50 0.05 10meg
-let hs = db(v(xchott.xchannel.sense))
-let hb = db(v(xchott.xchannel.bpo))
-let ha = db(v(xchott.xchannel.bpo)/v(xchott.xchannel.sense))
-meas ac sense_pole when hs=-3 cross=1
-meas ac mid find hb at=1k
-let edge = mid - 3
-meas ac f_low when hb=edge cross=1
-meas ac amp_mid find ha at=1k
-let amp_edge = amp_mid - 3
-meas ac f_high when ha=amp_edge cross=2
-let sense_pole_khz = sense_pole/1000
-let f_low_hz = f_low
-let f_high_khz = f_high/1000
-echo "sense_pole_khz = $&sense_pole_khz"
-echo "f_low_hz = $&f_low_hz"
-echo "f_high_khz = $&f_high_khz"
-
-* RESPONSES FOR THE DATASHEET PLOT
-* response_codeN.txt in the run folder: |V(BPO)/V(SENSE)| and |V(OUT)/V(tone)| at codes 63 and 0
-set wr_singlescale
-set wr_vecnames
-let bpf_mag = mag(v(xchott.xchannel.bpo)/v(xchott.xchannel.sense))
-let out_mag = mag(v(out))
-wrdata response_code63.txt bpf_mag out_mag
-alter vd0 dc = 0
-alter vd1 dc = 0
-alter vd2 dc = 0
-alter vd3 dc = 0
-alter vd4 dc = 0
-alter vd5 dc = 0
-ac dec 20 0.1 2meg
-let bpf_mag = mag(v(xchott.xchannel.bpo)/v(xchott.xchannel.sense))
-let out_mag = mag(v(out))
-wrdata response_code0.txt bpf_mag out_mag
+* LOW CORNER AGAINST RELEASE 1
+* release 1's fL at its three corners (gain: 3.56, 6.49 and 13.84 Hz at ss_cold, tt and
+* ff_hot), which the reset and power-down switches may raise by at most 10%
+let f_low_release1 = 0
+if supply < 1.7 & corner_temp < 10
+  let f_low_release1 = 3.56
+end
+if abs(supply - 1.8) < 0.01 & abs(corner_temp - 27) < 1
+  let f_low_release1 = 6.49
+end
+if supply > 1.9 & corner_temp > 60
+  let f_low_release1 = 13.84
+end
+if f_low_release1 > 0
+  let f_low_rise = 100*(f_low_worst/f_low_release1 - 1)
+  echo "f_low_rise_pct = $&f_low_rise"
+else
+  echo "release 1 has no fL at this corner"
+end
 .endc
 .end

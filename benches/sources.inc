@@ -1,4 +1,6 @@
-* bench sources of the channel: reference, common mode, code pins, select and output load
+* bench sources of the read-out: reference, common mode, code, select, sensor, reset and
+* power-down pins, and the tester's loads on OUT and REFO. SS, RST and PD start at sensor 0,
+* running; decks move them with alter.
 .param bit5 = {floor(code/32)}
 .param bit4 = {floor(code/16) - 2*floor(code/32)}
 .param bit3 = {floor(code/8) - 2*floor(code/16)}
@@ -27,6 +29,17 @@ Vd0   d0_source 0 {vdd*bit0}
 Rd0   d0_source d0 1k
 Vsel  sel_source 0 {vdd*sel}
 Rsel  sel_source sel 1k
+Vss1  ss1_source 0 0
+Rss1  ss1_source ss1 1k
+Vss0  ss0_source 0 0
+Rss0  ss0_source ss0 1k
+Vrst  rst_source 0 0
+Rrst  rst_source rst 1k
+Vpd   pd_source 0 0
+Rpd   pd_source pd 1k
 
 Rload out 0 10meg
 Cload out 0 10p
+* REFO is read by a high-impedance meter, so an open Kelvin line reads near VDD
+Rmeter refo 0 10g
+Cmeter refo 0 10p

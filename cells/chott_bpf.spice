@@ -6,7 +6,7 @@
 * holds its drain near 0.17 V and moves the gate instead. Each stack sits in its own
 * well, tied to its middle node: a well on BPO put the VN diffusion's junction (0.8 fF)
 * beside C2.
-.subckt chott_bpf VDD VSS VCM VN VP BPO VBP
+.subckt chott_bpf VDD VSS VCM VN VP BPO VBP RSTB PDB PL
 
 * FIRST STAGE
 * tail: 50 mirror units, 1 uA; a single long-L device leaves 0.5 V headroom at ss_cold
@@ -61,7 +61,7 @@ XMK3  k2   nd  k3  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2
 XMK4  k3   nd  k4  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMK5  k4   nd  VSS VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 0.1 nA source into vg: ten units in series sink from a PMOS diode, mirrored 1:1
-XML1  pl   nd  l1  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML1  PL   nd  l1  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XML2  l1   nd  l2  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XML3  l2   nd  l3  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XML4  l3   nd  l4  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -71,9 +71,10 @@ XML7  l6   nd  l7  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2
 XML8  l7   nd  l8  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XML9  l8   nd  l9  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XML10 l9   nd  VSS VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* the PMOS pair is the mirror's unit; only the 0.1 nA it passes matters
-XMPD  pl   pl  VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPL  vg   pl  VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the PMOS pair is the mirror's unit; only the 0.1 nA it passes matters. PL is a port:
+* chott_mux mirrors it for the SENS_REF pull-up
+XMPD  PL   PL  VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPL  vg   PL  VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * replica: W/L 20 in deep weak inversion, source and well on VCM, drain held low at yr
 XMR   yr   vg  VCM VCM sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 * common gate: carries the 0.1 nA difference and turns the replica's current error
@@ -100,4 +101,27 @@ XMG4  g3   vg  g4  g4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd
 XMG5  g4   vg  g5  g4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMG6  g5   vg  g6  g4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMG7  g6   vg  VCM g4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* RESET
+* While RSTB is low, VN, VP and BPO are pinned to VCM and no loop closes around the OTA.
+* VN and VP: lvt PMOS in a well on VCM with the source on VCM, so no junction is biased;
+* off, the gate is at VDD (VSG -1.3 V). Equal switches on equal nodes inject equal charge,
+* which the pair sees as common mode.
+XRN   VN   RSTB VCM VCM sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRP   VP   RSTB VCM VCM sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* BPO: the OTA's output current flows here while pinned, so a wider switch (tens of mV at
+* 1.5 uA); its gate follows RSTB through two inverters, so BPO is freed after VN and VP
+XRO   BPO  rsto VCM VCM sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRD1N rstd RSTB VSS VSS sky130_fd_pr__nfet_01v8     W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRD1P rstd RSTB VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRD2N rsto rstd VSS VSS sky130_fd_pr__nfet_01v8     W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRD2P rsto rstd VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* POWER-DOWN
+* VBP to VDD while PDB is low: the reference current goes to VDD, and every mirror, tail and
+* source built on VBP stops, the pseudo-resistor bias with them (10 nA into nd)
+XPV   VBP  PDB  VDD VDD sky130_fd_pr__pfet_01v8     W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* vg parked at VDD turns the stacks off; L = 8 keeps its off current into vg, part of the
+* 0.1 nA replica loop, well under 1 pA at ff_hot
+XPG   vg   PDB  VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends chott_bpf

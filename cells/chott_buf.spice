@@ -10,7 +10,7 @@
 * of VSG and switch above it, and an lvt cascode would keep under 50 mV of VSD - Vdsat.
 * The n side is lvt: with SENSE at 0.275 V (ff_hot) the pair's drains must sit at
 * 0.35 V.
-.subckt chott_buf VDD VSS SENSE BPO FB SEL SELB OUT VBP
+.subckt chott_buf VDD VSS SENSE BPO FB SEL SELB OUT VBP PD
 
 * TAIL: 10 units, 200 nA; VSD - Vdsat 0.29 V at ss_cold with BPO at 0.545 V
 XTAIL    tail     VBP  VDD  VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 m=10 mult=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -56,4 +56,7 @@ XCASCODE OUT      VBP cascode VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 m=125 
 XNULL    first    miller VSS sky130_fd_pr__res_high_po W=0.35 L=100
 * bottom plate (c1, met3) on the driven OUT
 XMILLER  miller   OUT sky130_fd_pr__cap_mim_m3_1 W=26 L=26
+
+* POWER-DOWN: with VBP at VDD every current here stops, and OUT is pulled to VSS
+XPDO     OUT      PD   VSS  VSS sky130_fd_pr__nfet_01v8     W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends chott_buf

@@ -5,7 +5,10 @@ import numpy as np
 
 MIN_SAMPLES = 10
 MIN_CYCLES = 2
-MIN_SAMPLES_PER_CYCLE = 4
+# 3rd harmonic well under Nyquist
+MIN_SAMPLES_PER_CYCLE = 8
+# the drift term leaks these into the tone
+HARMONICS = (2, 3)
 GAP_RATIO = 1.5
 
 
@@ -80,13 +83,11 @@ def demodulate(t, v, f_hz):
     tw, vw = t[keep], v[keep]
     middle = 0.5 * (tw[0] + tw[-1])
     omega = 2.0 * math.pi * f_hz
-    basis = np.column_stack([
-        np.ones_like(tw),
-        (tw - middle) / (tw[-1] - tw[0]),
-        np.sin(omega * tw),
-        np.cos(omega * tw),
-    ])
-    (dc, _drift, in_phase, quadrature), *_ = np.linalg.lstsq(basis, vw, rcond=None)
+    columns = [np.ones_like(tw), (tw - middle) / (tw[-1] - tw[0])]
+    for harmonic in (1, *HARMONICS):
+        columns += [np.sin(harmonic * omega * tw), np.cos(harmonic * omega * tw)]
+    fit, *_ = np.linalg.lstsq(np.column_stack(columns), vw, rcond=None)
+    dc, _drift, in_phase, quadrature = fit[:4]
     # phase of A sin(2 pi f t + phase), as an ngspice SIN source
     return Lockin(
         amplitude=float(math.hypot(in_phase, quadrature)),

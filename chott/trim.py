@@ -1,4 +1,6 @@
 import math
+import numbers
+from collections.abc import Mapping, Sequence
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -6,6 +8,16 @@ TARGET_MV_PER_K = 80.0
 T1_C = 0.0
 T2_C = 70.0
 CODE_COUNT = 64
+SENSOR_COUNT = 4
+# V(OUT) - V(REFO): 0.27 to 0.45 V working at 0 and 70 C over the corners;
+# an open SENSE sits at the mirror's compliance, a shorted one near 0 V
+READING_MIN_V = 0.15
+READING_MAX_V = 0.65
+# V(REFO): tens of mV working; the bus pull-up takes an open line near VDD
+REFO_MAX_V = 0.1
+# |chord|: 1.2 to 1.4 mV/K by design, so twice or half of it falls outside
+ST_MIN_MV_PER_K = 1.0
+ST_MAX_MV_PER_K = 2.0
 
 
 class TrimError(ValueError):
@@ -21,8 +33,22 @@ class TrimResult:
     t_op: float
 
 
+@dataclass(frozen=True)
+class Reading:
+    v_out: float
+    v_refo: float
+
+
 def _finite(*values):
     return all(math.isfinite(value) for value in values)
+
+
+def _number(value):
+    return (
+        isinstance(value, numbers.Real)
+        and not isinstance(value, bool)
+        and math.isfinite(value)
+    )
 
 
 def sense_reading(v_out, v_sens_ref):
@@ -35,12 +61,7 @@ def sense_reading(v_out, v_sens_ref):
     return v_out - v_sens_ref
 
 
-def chord_slope(t1, v1, t2, v2):
-    if not _finite(t1, v1, t2, v2):
-        raise TrimError(
-            f"Readings must be finite numbers: got V1 = {v1} V at T1 = {t1} C "
-            f"and V2 = {v2} V at T2 = {t2} C"
-        )
+def _check_temperatures(t1, t2):
     if t1 == t2:
         raise TrimError(
             f"T1 and T2 are both {t1} C: the slope needs two different "
@@ -51,6 +72,15 @@ def chord_slope(t1, v1, t2, v2):
             f"T2 = {t2} C is below T1 = {t1} C: the tester temperatures look "
             "swapped"
         )
+
+
+def chord_slope(t1, v1, t2, v2):
+    if not _finite(t1, v1, t2, v2):
+        raise TrimError(
+            f"Readings must be finite numbers: got V1 = {v1} V at T1 = {t1} C "
+            f"and V2 = {v2} V at T2 = {t2} C"
+        )
+    _check_temperatures(t1, t2)
     chord = (v2 - v1) / (t2 - t1)
     if chord == 0.0:
         raise TrimError(
@@ -246,3 +276,111 @@ def tester_error(dt1, dt2, t1=T1_C, t2=T2_C):
         )
     # chord assumed over chord true
     return (t2 + dt2 - t1 - dt1) / (t2 - t1) - 1.0
+
+
+def _check_readings(readings, t1, t2):
+    if not isinstance(readings, Mapping):
+        raise TrimError(
+            f"Readings must map each sensor 0 to {SENSOR_COUNT - 1} to its two "
+            f"insertions, not a {type(readings).__name__}"
+        )
+    for sensor in readings:
+        if not (
+            isinstance(sensor, numbers.Integral)
+            and not isinstance(sensor, bool)
+            and 0 <= sensor < SENSOR_COUNT
+        ):
+            raise TrimError(
+                f"Sensor {sensor!r} is not one of 0 to {SENSOR_COUNT - 1}: "
+                "check the SS setting of that reading"
+            )
+    missing = [sensor for sensor in range(SENSOR_COUNT) if sensor not in readings]
+    if missing:
+        listed = ", ".join(str(sensor) for sensor in missing)
+        raise TrimError(
+            f"No readings for sensor(s) {listed}: the tester must read all "
+            f"{SENSOR_COUNT} sensors at both temperatures"
+        )
+    for sensor in range(SENSOR_COUNT):
+        pair = readings[sensor]
+        if (
+            not isinstance(pair, Sequence)
+            or isinstance(pair, str)
+            or len(pair) != 2
+        ):
+            raise TrimError(
+                f"Sensor {sensor} needs two readings, one at T1 = {t1} C and "
+                f"one at T2 = {t2} C, but got {pair!r}"
+            )
+        for reading, t in zip(pair, (t1, t2)):
+            if not isinstance(reading, Reading):
+                raise TrimError(
+                    f"Sensor {sensor} at {t} C: {reading!r} is not a "
+                    "Reading(v_out, v_refo)"
+                )
+            for name, value in (("V(OUT)", reading.v_out), ("V(REFO)", reading.v_refo)):
+                if not _number(value):
+                    raise TrimError(
+                        f"Sensor {sensor} at {t} C: {name} = {value!r} V is not "
+                        "a finite number: check the meter read-out"
+                    )
+
+
+def _line_faults(pair, t1, t2):
+    faults = []
+    for reading, t in zip(pair, (t1, t2)):
+        # open Kelvin line first: it spoils the difference
+        if abs(reading.v_refo) > REFO_MAX_V:
+            faults.append(
+                f"at {t} C V(REFO) reads {reading.v_refo:.3f} V, more than "
+                f"{REFO_MAX_V} V from the tile ground: its SENS_REF line looks open"
+            )
+            continue
+        value = sense_reading(reading.v_out, reading.v_refo)
+        window = f"the {READING_MIN_V} to {READING_MAX_V} V of a working sensor"
+        if value > READING_MAX_V:
+            faults.append(
+                f"at {t} C V(OUT) - V(REFO) is {value:.3f} V, above {window}: "
+                "its SENSE line looks open (the mirror at its compliance)"
+            )
+        elif value < READING_MIN_V:
+            faults.append(
+                f"at {t} C V(OUT) - V(REFO) is {value:.3f} V, below {window}: "
+                "its SENSE line looks shorted to ground"
+            )
+    return faults
+
+
+def _trim_sensor(pair, t_op, k, table, t1, t2):
+    faults = _line_faults(pair, t1, t2)
+    if faults:
+        raise TrimError("; ".join(faults))
+    v1, v2 = (sense_reading(reading.v_out, reading.v_refo) for reading in pair)
+    chord = chord_slope(t1, v1, t2, v2)
+    if not ST_MIN_MV_PER_K <= abs(chord) * 1e3 <= ST_MAX_MV_PER_K:
+        raise TrimError(
+            f"ST is {chord * 1e3:+.3f} mV/K, outside the {ST_MIN_MV_PER_K} to "
+            f"{ST_MAX_MV_PER_K} mV/K of a working sensor (magnitude)"
+        )
+    return trim(t1, v1, t2, v2, t_op, k, table)
+
+
+def trim_sensors(readings, t_op, k, table, t1=T1_C, t2=T2_C):
+    """One code per sensor from {sensor: (Reading at t1, Reading at t2)}.
+
+    Returns (codes, refused): {sensor: TrimResult} for the good sensors and
+    {sensor: message} for those refused. Garbled input raises TrimError.
+    """
+    for name, value in (("T1", t1), ("T2", t2), ("T_op", t_op), ("k", k)):
+        if not _number(value):
+            raise TrimError(f"{name} = {value!r} must be a finite number")
+    _check_temperatures(t1, t2)
+    _gains(table)
+    _check_readings(readings, t1, t2)
+    codes, refused = {}, {}
+    for sensor in range(SENSOR_COUNT):
+        try:
+            codes[sensor] = _trim_sensor(readings[sensor], t_op, k, table, t1, t2)
+        except TrimError as error:
+            refused[sensor] = f"Sensor {sensor}: {error}"
+    return codes, refused

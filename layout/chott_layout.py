@@ -128,7 +128,12 @@ def draw_sense(library):
 
 
 # MIRROR
-MIRROR_UNITS = 51    # 50 input units and the output unit in the centre
+# PLACEMENT, one unit a column, left to right, between a dummy at each end: mirror-symmetric
+# about the centre, 23 inputs each side, the outputs interleaved with inputs so that each
+# has an input unit on both sides (xo0|xo3 at 3.5 pitch from the centre, xo1|xo2 at 1.5);
+# a linear gradient leaves the inputs' centroid and the outputs' mean at the centre
+MIRROR_ORDER = ["xi"] * 23 + ["xo0", "xi", "xo1", "xi", "xi", "xo2", "xi", "xo3"] + ["xi"] * 23
+MIRROR_UNITS = len(MIRROR_ORDER)
 MIRROR_W, MIRROR_L = 0.42, 20.0
 MIRROR_LC = 0.17     # licon and mcon
 MIRROR_PITCH = 0.69  # diff 0.42 + spacing 0.27
@@ -177,21 +182,19 @@ def draw_mirror(library):
     xs = [x_first + i * MIRROR_PITCH for i in range(MIRROR_UNITS)]
     x_last = xs[-1] + MIRROR_W
     x_end = x_last + MIRROR_GAP + MIRROR_W
-    centre = MIRROR_UNITS // 2
-    xo_x = xs[centre] + MIRROR_W / 2
     y_cd, y_cs = MIRROR_CAS_D + MIRROR_SD / 2, MIRROR_CAS_S + MIRROR_SD / 2
     y_md, y_ms = MIRROR_MAIN_D + MIRROR_SD / 2, MIRROR_MAIN_S + MIRROR_SD / 2
     y_xi = (y_cs + y_md) / 2
 
     # UNIT COLUMNS
-    for i, x in enumerate(xs):
+    for x, node in zip(xs, MIRROR_ORDER):
         cx = x + MIRROR_W / 2
         rect(cell, "diff", x, MIRROR_CAS_D, x + MIRROR_W, MIRROR_CAS_S + MIRROR_SD)
         rect(cell, "diff", x, MIRROR_MAIN_D, x + MIRROR_W, MIRROR_MAIN_S + MIRROR_SD)
         for y in (y_cd, y_cs, y_md, y_ms):
             mirror_contact(cell, cx, y)
         rect(cell, "met1", cx - 0.16, y_cs - 0.16, cx + 0.16, y_md + 0.16)
-        if i != centre:
+        if node == "xi":
             mirror_square(cell, "via1", cx, y_xi, 0.075)
             mirror_square(cell, "via1", cx, y_cd, 0.075)
     for y0, y1 in ((MIRROR_CAS_D, MIRROR_CAS_S + MIRROR_SD), (MIRROR_MAIN_D, MIRROR_MAIN_S + MIRROR_SD)):
@@ -245,12 +248,15 @@ def draw_mirror(library):
         rect(cell, "mcon", x + MIRROR_W / 2 - MIRROR_LC / 2, MIRROR_TAP_TOP - 0.1 - MIRROR_LC, x + MIRROR_W / 2 + MIRROR_LC / 2, MIRROR_TAP_TOP - 0.1)
     pin(cell, "met1", "VDD", t0, y_ms - 0.16, t1, MIRROR_HEIGHT)
 
-    # XI AND VBP ON MET2; XO AND ISNS IN THE CENTRE ON MET1
+    # XI AND VBP ON MET2; EACH XO AND ISNS IN ITS OWN COLUMN ON MET1
     rect(cell, "met2", xs[0], y_xi - 0.16, x_last, y_xi + 0.16)
     cell.add(gdstk.Label("xi", (xs[1] + MIRROR_W / 2, y_xi), layer=69, texttype=5))
-    cell.add(gdstk.Label("xo", (xo_x, y_xi), layer=68, texttype=5))
     pin(cell, "met2", "VBP", pcx[0] - 0.16, y_cd - 0.16, pcx[1] + 0.16, y_cd + 0.16)
-    pin(cell, "met1", "ISNS", xo_x - 0.16, MIRROR_TAP_BOT - 0.4, xo_x + 0.16, y_cd)
+    for x, node in zip(xs, MIRROR_ORDER):
+        if node != "xi":
+            cx = x + MIRROR_W / 2
+            cell.add(gdstk.Label(node, (cx, y_xi), layer=68, texttype=5))
+            pin(cell, "met1", "ISNS" + node[2:], cx - 0.16, MIRROR_TAP_BOT - 0.4, cx + 0.16, y_cd)
     return cell
 
 

@@ -1,17 +1,35 @@
-// chott_ctrl -- switch drivers of the gain code and the output select.
-// Static pins in, switch drives out; no clock and no state in the macro.
-// S[i] closes the array's bit-i switch to SENSE and SB[i] its switch to SENS_REF,
-// so the two are complements; SELI/SELB pick BPO or SENSE at the buffer.
+// chott_ctrl -- switch drivers of the gain code, output select, sensor select, reset and power-down.
 module chott_ctrl (
     input  logic [5:0] D,     // gain code, static
     input  logic       SEL,   // 1: OUT = BPO, 0: OUT = SENSE
+    input  logic [1:0] SS,    // sensor select, static
+    input  logic       RST,   // band-pass reset, held 1 ms by the tester after any change
+    input  logic       PD,    // power-down
     output logic [5:0] S,     // bit switch to SENSE side, = D
     output logic [5:0] SB,    // bit switch to SENS_REF side, = not D
     output logic       SELI,  // = SEL
-    output logic       SELB   // = not SEL
+    output logic       SELB,  // = not SEL
+    output logic [3:0] M,     // mux switches of sensor SS, one-hot
+    output logic       PUB,   // SENS_REF pull-up on while low: SEL = 0 and not PD
+    output logic       RSTB,  // reset switches on while low: RST, or PD held inside
+    output logic       PDI,   // = PD, output pull-down
+    output logic       PDB    // = not PD, bias pull-ups and vg park on while low
 );
   assign S    = D;
   assign SB   = ~D;
   assign SELI = SEL;
   assign SELB = ~SEL;
+
+  // SENSOR DECODE
+  // the selection holds through power-down, so the bus stays on a sensor diode
+  assign M[0] = (SS == 2'd0);
+  assign M[1] = (SS == 2'd1);
+  assign M[2] = (SS == 2'd2);
+  assign M[3] = (SS == 2'd3);
+
+  // MODES
+  assign PUB  = SEL | PD;
+  assign RSTB = ~(RST | PD);
+  assign PDI  = PD;
+  assign PDB  = ~PD;
 endmodule

@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+import chott.lockin
 from chott.lockin import LockinError, demodulate
 
 F_HZ = 1e3
@@ -131,3 +132,55 @@ def test_fails_on_too_few_samples():
     t = np.arange(9) * STEP_S
     with pytest.raises(LockinError, match="Only 9 samples"):
         demodulate(t, np.zeros(9), F_HZ)
+
+
+def harmonic_tone(harmonic, ratio, cycles=9):
+    # 40 mV at 1 kHz on 0.5 V with a 5 mV drift, plus one harmonic at ratio x 40 mV
+    t = np.arange(200 * cycles + 1) * STEP_S
+    omega = 2.0 * math.pi * F_HZ
+    v = (
+        0.5
+        + 5e-3 * t / t[-1]
+        + 40e-3 * np.sin(omega * t + 0.3)
+        + ratio * 40e-3 * np.sin(harmonic * omega * t + 0.2)
+    )
+    return t, v
+
+
+# the record holds only fitted terms, so only rounding is left; 0.01 % sits
+# eight times under the smaller failure without the harmonic terms (0.077 %)
+@pytest.mark.parametrize(
+    "harmonic, ratio, failure",
+    [
+        (2, 5.0, 0.01748),   # 1.75 % low without the harmonic terms
+        (3, 1 / 3, 7.75e-4),  # square wave's 3rd: 0.077 % low without them
+    ],
+)
+def test_harmonics_do_not_leak(monkeypatch, harmonic, ratio, failure):
+    t, v = harmonic_tone(harmonic, ratio)
+    result = demodulate(t, v, F_HZ)
+    assert result.cycles == 9
+    assert result.amplitude == pytest.approx(40e-3, rel=1e-4)
+    assert result.phase_rad == pytest.approx(0.3, abs=1e-4)
+    # drift term alone: the leak this fit removes
+    monkeypatch.setattr(chott.lockin, "HARMONICS", ())
+    alone = demodulate(t, v, F_HZ).amplitude
+    assert 1.0 - alone / 40e-3 == pytest.approx(failure, rel=0.01)
+
+
+def test_square_wave_within_tenth_percent():
+    # odd harmonics 1/n to the 99th; from the 5th up they still leak through
+    # the drift term: 0.086 % low over 9 cycles, 0.17 % without the harmonic terms
+    t = np.arange(1801) * STEP_S
+    omega = 2.0 * math.pi * F_HZ
+    v = 0.5 + 5e-3 * t / t[-1] + sum(
+        40e-3 / n * np.sin(n * omega * t) for n in range(1, 100, 2)
+    )
+    assert demodulate(t, v, F_HZ).amplitude == pytest.approx(40e-3, rel=1e-3)
+
+
+def test_fails_where_third_harmonic_meets_nyquist():
+    # 5 us step at 33.3 kHz is 6 samples a cycle: the 3rd harmonic aliases
+    t, v = tone(40e-3)
+    with pytest.raises(LockinError, match="under 8 samples per cycle"):
+        demodulate(t, v, 1.0 / (6 * STEP_S))

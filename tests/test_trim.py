@@ -1,4 +1,5 @@
 import math
+import re
 import tomllib
 from pathlib import Path
 
@@ -9,6 +10,7 @@ from chott.trim import (
     T1_C,
     T2_C,
     TARGET_MV_PER_K,
+    Reading,
     TrimError,
     band_codes,
     chord_slope,
@@ -18,6 +20,7 @@ from chott.trim import (
     sense_reading,
     trim,
     trim_range,
+    trim_sensors,
 )
 
 CASES = Path(__file__).parent / "cases"
@@ -362,3 +365,267 @@ def test_committed_table_and_curvature():
     k = tomllib.loads((root / "chott" / "curvature.toml").read_text())["k_v_per_k2"]
     # design curvature: under 1% of ST over 70 K, so |2 k 35 K| < 0.01 x 1.35 mV/K
     assert math.isfinite(k) and abs(2 * k * 35) < 0.01 * 1.35e-3
+
+
+# four sensors on the committed gain table
+
+COMMITTED_TABLE = Path(__file__).parent.parent / "chott" / "gain_table.csv"
+FOUR = readings("readings_four_sensors.toml")
+BROKEN = readings("readings_broken_lines.toml")
+
+
+@pytest.fixture(scope="module")
+def committed():
+    return load_table(COMMITTED_TABLE)
+
+
+def four_sensors():
+    return {
+        sensor: tuple(Reading(v_out, v_refo) for v_out, v_refo in zip(s["v_out"], s["v_refo"]))
+        for sensor, s in enumerate(FOUR["sensor"])
+    }
+
+
+def with_difference(pair, d1, d2):
+    # same REFO, V(OUT) - V(REFO) set to d1 and d2
+    return tuple(Reading(refo + d, refo) for refo, d in zip((r.v_refo for r in pair), (d1, d2)))
+
+
+def scaled(pair, factor):
+    # V(OUT) - V(REFO) swing scaled about its 0 C value
+    d1, d2 = (r.v_out - r.v_refo for r in pair)
+    return with_difference(pair, d1, d1 + factor * (d2 - d1))
+
+
+def nearest_code(st_mv, table):
+    # the two codes whose gains bracket 80 / ST; the nearer product wins
+    upper = next(code for code in range(64) if table[code] >= TARGET_MV_PER_K / st_mv)
+    assert 0 < upper
+    return min((upper - 1, upper), key=lambda code: abs(table[code] * st_mv - TARGET_MV_PER_K))
+
+
+def test_four_sensor_readings_are_as_typed():
+    # differences fall 70 K x ST from 0 to 70 C, inside the working window
+    for s in FOUR["sensor"]:
+        d1, d2 = (out - refo for out, refo in zip(s["v_out"], s["v_refo"]))
+        assert (d1 - d2) / 70.0 == pytest.approx(s["st_mv_per_k"] * 1e-3, rel=1e-9)
+        assert 0.27 <= d2 < d1 <= 0.45
+
+
+@pytest.mark.parametrize("t_op, k", [(35.0, 0.0), (0.0, 5e-7), (70.0, 5e-7)])
+def test_four_known_slopes_give_known_codes(committed, t_op, k):
+    # |ST| at T_op is the chord's |ST| less 2 k (T_op - 35 C)
+    codes, refused = trim_sensors(four_sensors(), t_op, k, committed)
+    assert refused == {}
+    assert sorted(codes) == [0, 1, 2, 3]
+    for sensor, s in enumerate(FOUR["sensor"]):
+        result = codes[sensor]
+        st_mv = s["st_mv_per_k"] - 2.0 * k * 1e3 * (t_op - 35.0)
+        assert result.chord_v_per_k == pytest.approx(-s["st_mv_per_k"] * 1e-3, rel=1e-9)
+        assert result.local_v_per_k == pytest.approx(-st_mv * 1e-3, rel=1e-9)
+        assert result.code == nearest_code(st_mv, committed)
+        # within half a step of 80 mV/K
+        step = committed[result.code + 1] / committed[result.code] - 1.0
+        assert abs(result.predicted_mv_per_k / TARGET_MV_PER_K - 1.0) <= 0.5 * step
+    assert len({result.code for result in codes.values()}) == 4
+
+
+def test_reading_on_out_alone_is_off_by_the_tile_ground(committed):
+    # tile ground 1 mV (2 mV on sensor 3) higher when hot: V(OUT)'s chord is
+    # 14.3 uV/K (28.6 uV/K) flatter than the Kelvin reading's
+    codes, _ = trim_sensors(four_sensors(), 35.0, 0.0, committed)
+    for sensor, s in enumerate(FOUR["sensor"]):
+        raw = chord_slope(0.0, s["v_out"][0], 70.0, s["v_out"][1])
+        ground_step = s["v_refo"][1] - s["v_refo"][0]
+        assert raw - codes[sensor].chord_v_per_k == pytest.approx(ground_step / 70.0, rel=1e-6)
+    # sensor 3: 28.6 / 1600 = 1.8 %, over a whole code step (at most 1.6 %)
+    raw = chord_slope(0.0, FOUR["sensor"][3]["v_out"][0], 70.0, FOUR["sensor"][3]["v_out"][1])
+    assert pick_code(raw, committed) != codes[3].code
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+@pytest.mark.parametrize("sensor", [0, 1, 2, 3])
+def test_slope_off_by_two_refused(committed, sensor, factor):
+    good, _ = trim_sensors(four_sensors(), 35.0, 0.0, committed)
+    readings = four_sensors()
+    readings[sensor] = scaled(readings[sensor], factor)
+    codes, refused = trim_sensors(readings, 35.0, 0.0, committed)
+    st = FOUR["sensor"][sensor]["st_mv_per_k"] * factor
+    assert list(refused) == [sensor]
+    assert refused[sensor] == (
+        f"Sensor {sensor}: ST is {-st:+.3f} mV/K, outside the 1.0 to 2.0 mV/K "
+        "of a working sensor (magnitude)"
+    )
+    assert codes == {other: good[other] for other in range(4) if other != sensor}
+
+
+def test_hot_insertion_logged_at_half_the_span(committed):
+    # 70 C readings filed as 35 C: every chord doubles, 2.1 to 3.2 mV/K
+    codes, refused = trim_sensors(four_sensors(), 35.0, 0.0, committed, t2=35.0)
+    assert codes == {}
+    assert all("outside the 1.0 to 2.0 mV/K" in refused[sensor] for sensor in range(4))
+
+
+@pytest.mark.parametrize("st_mv", [0.9, 2.1])
+def test_st_outside_working_range_refused(committed, st_mv):
+    readings = four_sensors()
+    readings[1] = with_difference(readings[1], 0.40, 0.40 - st_mv * 70e-3)
+    codes, refused = trim_sensors(readings, 35.0, 0.0, committed)
+    assert refused == {1: f"Sensor 1: ST is {-st_mv:+.3f} mV/K, outside the 1.0 to 2.0 "
+                          "mV/K of a working sensor (magnitude)"}
+    assert sorted(codes) == [0, 2, 3]
+
+
+def test_swapped_tester_temperatures_raise(committed):
+    with pytest.raises(TrimError, match="T2 = 0.0 C is below T1 = 70.0 C: .* look swapped"):
+        trim_sensors(four_sensors(), 35.0, 0.0, committed, t1=70.0, t2=0.0)
+    with pytest.raises(TrimError, match="two different tester temperatures"):
+        trim_sensors(four_sensors(), 35.0, 0.0, committed, t1=70.0, t2=70.0)
+
+
+def test_swapped_insertions_refused(committed):
+    # every pair filed hot first: each ST comes out positive
+    readings = {sensor: pair[::-1] for sensor, pair in four_sensors().items()}
+    codes, refused = trim_sensors(readings, 35.0, 0.0, committed)
+    assert codes == {}
+    for sensor, s in enumerate(FOUR["sensor"]):
+        assert refused[sensor] == (
+            f"Sensor {sensor}: ST is {s['st_mv_per_k']:+.3f} mV/K: the sensor's ST "
+            "is negative, so the readings or the tester temperatures look swapped"
+        )
+
+
+@pytest.mark.parametrize("sensor", [0, 3])
+def test_one_swapped_pair_refused_alone(committed, sensor):
+    good, _ = trim_sensors(four_sensors(), 35.0, 0.0, committed)
+    readings = four_sensors()
+    readings[sensor] = readings[sensor][::-1]
+    codes, refused = trim_sensors(readings, 35.0, 0.0, committed)
+    assert list(refused) == [sensor]
+    assert refused[sensor].startswith(f"Sensor {sensor}: ST is +")
+    assert codes == {other: good[other] for other in range(4) if other != sensor}
+
+
+def broken(pair, fault, insertion):
+    case = BROKEN[fault]
+    readings = list(pair)
+    values = {"v_out": readings[insertion].v_out, "v_refo": readings[insertion].v_refo}
+    values[case["field"]] = case["value"]
+    readings[insertion] = Reading(**values)
+    return tuple(readings)
+
+
+LINE_FAULTS = {
+    "open_sense": r"V\(OUT\) - V\(REFO\) is 1\.[56]\d\d V, above the 0\.15 to 0\.65 V "
+                  r"of a working sensor: its SENSE line looks open \(the mirror at its "
+                  r"compliance\)",
+    "shorted_sense": r"V\(OUT\) - V\(REFO\) is -?0\.0[01]\d V, below the 0\.15 to 0\.65 V "
+                     r"of a working sensor: its SENSE line looks shorted to ground",
+    "open_sens_ref": r"V\(REFO\) reads 1\.740 V, more than 0\.1 V from the tile ground: "
+                     r"its SENS_REF line looks open",
+}
+
+
+@pytest.mark.parametrize("insertion, t_c", [(0, "0.0"), (1, "70.0")])
+@pytest.mark.parametrize("sensor", [0, 3])
+@pytest.mark.parametrize("fault", sorted(LINE_FAULTS))
+def test_broken_line_refused_others_trimmed(committed, fault, sensor, insertion, t_c):
+    good, _ = trim_sensors(four_sensors(), 35.0, 0.0, committed)
+    readings = four_sensors()
+    readings[sensor] = broken(readings[sensor], fault, insertion)
+    codes, refused = trim_sensors(readings, 35.0, 0.0, committed)
+    assert list(refused) == [sensor]
+    assert re.fullmatch(f"Sensor {sensor}: at {t_c} C {LINE_FAULTS[fault]}", refused[sensor])
+    assert codes == {other: good[other] for other in range(4) if other != sensor}
+
+
+def test_broken_line_at_both_insertions_named_twice(committed):
+    readings = four_sensors()
+    readings[2] = broken(broken(readings[2], "open_sense", 0), "open_sense", 1)
+    _, refused = trim_sensors(readings, 35.0, 0.0, committed)
+    assert refused[2].startswith("Sensor 2: at 0.0 C V(OUT) - V(REFO) is 1.608 V")
+    assert "; at 70.0 C V(OUT) - V(REFO) is 1.607 V" in refused[2]
+
+
+@pytest.mark.parametrize(
+    "first, second", [("open_sens_ref", "shorted_sense"), ("shorted_sense", "open_sens_ref")]
+)
+def test_two_faults_on_one_sensor_both_named(committed, first, second):
+    # one at each insertion, in both orders
+    readings = four_sensors()
+    readings[1] = broken(broken(readings[1], first, 0), second, 1)
+    codes, refused = trim_sensors(readings, 35.0, 0.0, committed)
+    assert sorted(codes) == [0, 2, 3]
+    assert re.fullmatch(
+        f"Sensor 1: at 0.0 C {LINE_FAULTS[first]}; at 70.0 C {LINE_FAULTS[second]}",
+        refused[1],
+    )
+
+
+@pytest.mark.parametrize(
+    "faults", [("open_sense", "open_sens_ref"), ("open_sens_ref", "open_sense")]
+)
+def test_two_broken_sensors_each_named(committed, faults):
+    # first and last sensor broken, in both orders; the middle two still trim
+    good, _ = trim_sensors(four_sensors(), 35.0, 0.0, committed)
+    readings = four_sensors()
+    for sensor, fault in zip((0, 3), faults):
+        readings[sensor] = broken(readings[sensor], fault, 1)
+    codes, refused = trim_sensors(readings, 35.0, 0.0, committed)
+    assert codes == {1: good[1], 2: good[2]}
+    for sensor, fault in zip((0, 3), faults):
+        assert re.fullmatch(f"Sensor {sensor}: at 70.0 C {LINE_FAULTS[fault]}", refused[sensor])
+
+
+def test_open_sens_ref_not_taken_for_a_short(committed):
+    # V(OUT) - V(REFO) is about -1.3 V there, below the window
+    readings = four_sensors()
+    readings[2] = broken(readings[2], "open_sens_ref", 0)
+    _, refused = trim_sensors(readings, 35.0, 0.0, committed)
+    assert "SENS_REF line looks open" in refused[2]
+    assert "shorted" not in refused[2]
+
+
+def garble(edit):
+    readings = four_sensors()
+    edit(readings)
+    return readings
+
+
+@pytest.mark.parametrize(
+    "readings, message",
+    [
+        (garble(lambda r: r.pop(2)), r"No readings for sensor\(s\) 2: the tester must read all 4"),
+        (garble(lambda r: r.update({4: r[3]})), "Sensor 4 is not one of 0 to 3"),
+        (garble(lambda r: r.update({-1: r[3]})), "Sensor -1 is not one of 0 to 3"),
+        (garble(lambda r: r.update({"1": r.pop(1)})), "Sensor '1' is not one of 0 to 3"),
+        (garble(lambda r: r.update({1: r[1][:1]})), "Sensor 1 needs two readings"),
+        (garble(lambda r: r.update({1: r[1] + r[1][:1]})), "Sensor 1 needs two readings"),
+        (garble(lambda r: r.update({1: r[1][0]})), "Sensor 1 needs two readings"),
+        (garble(lambda r: r.update({1: (r[1][0], (0.309, -0.002))})),
+         r"Sensor 1 at 70.0 C: \(0.309, -0.002\) is not a Reading"),
+        (garble(lambda r: r.update({3: (Reading(math.nan, 0.02), r[3][1])})),
+         r"Sensor 3 at 0.0 C: V\(OUT\) = nan V is not a finite number"),
+        (garble(lambda r: r.update({0: (r[0][0], Reading(0.3115, math.inf))})),
+         r"Sensor 0 at 70.0 C: V\(REFO\) = inf V is not a finite number"),
+        (garble(lambda r: r.update({2: (Reading("0.422", 0.012), r[2][1])})),
+         r"Sensor 2 at 0.0 C: V\(OUT\) = '0.422' V is not a finite number"),
+        (garble(lambda r: r.update({2: (Reading(None, 0.012), r[2][1])})),
+         r"V\(OUT\) = None V is not a finite number"),
+        ([(Reading(0.384, 0.004), Reading(0.3115, 0.005))] * 4,
+         "Readings must map each sensor 0 to 3 to its two insertions, not a list"),
+    ],
+)
+def test_garbled_readings_raise(committed, readings, message):
+    with pytest.raises(TrimError, match=message):
+        trim_sensors(readings, 35.0, 0.0, committed)
+
+
+@pytest.mark.parametrize(
+    "t_op, k, message",
+    [(math.nan, 0.0, "T_op = nan must be a finite number"),
+     (35.0, "2.6e-8", "k = '2.6e-8' must be a finite number")],
+)
+def test_garbled_operating_point_raises(committed, t_op, k, message):
+    with pytest.raises(TrimError, match=message):
+        trim_sensors(four_sensors(), t_op, k, committed)

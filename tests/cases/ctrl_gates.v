@@ -1,16 +1,33 @@
-// a two-bit driver in the form of the flow's 6_final.v, for tools/gen_ctrl.py's tests
-module chott_ctrl (SEL,
+// a one-bit driver with every port of chott_ctrl, in the form of the flow's 6_final.v,
+// for tools/gen_ctrl.py's tests
+module chott_ctrl (PD,
+    PDB,
+    PDI,
+    PUB,
+    RST,
+    RSTB,
+    SEL,
     SELB,
     SELI,
     D,
+    M,
     S,
-    SB);
+    SB,
+    SS);
+ input PD;
+ output PDB;
+ output PDI;
+ output PUB;
+ input RST;
+ output RSTB;
  input SEL;
  output SELB;
  output SELI;
  input [5:0] D;
+ output [3:0] M;
  output [5:0] S;
  output [5:0] SB;
+ input [1:0] SS;
 
  wire net1;
 
