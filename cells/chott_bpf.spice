@@ -1,11 +1,12 @@
 * chott_bpf -- block 3: two-stage Miller OTA with replica-biased pseudo-resistors
 * The pseudo-resistors are lvt PMOS stacks whose gate follows a replica carrying 0.1 nA
-* from VCM, so their conductance is set by a current ratio and not by leakage: fL is 2 to
-* 9 Hz over the corners. The replica is not a diode: at ff_hot the lvt device needs
+* from VCM, so their conductance is set by a current ratio and not by leakage: fL is 3.7 to
+* 14.6 Hz over the corners. The replica is not a diode: at ff_hot the lvt device needs
 * under 0 V of VSG for 0.1 nA and a diode would leave saturation, so a common-gate loop
 * holds its drain near 0.17 V and moves the gate instead. Each stack sits in its own
 * well, tied to its middle node: a well on BPO put the VN diffusion's junction (0.8 fF)
-* beside C2.
+* beside C2. RSTB (low: reset) and PDB (low: power-down) come from chott_ctrl; PL is the
+* bias chain's 0.1 nA PMOS diode, which chott_mux mirrors.
 .subckt chott_bpf VDD VSS VCM VN VP BPO VBP RSTB PDB PL
 
 * FIRST STAGE
@@ -79,7 +80,8 @@ XMPL  vg   PL  VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 ad=0.12 as=0.12 p
 XMR   yr   vg  VCM VCM sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 * common gate: carries the 0.1 nA difference and turns the replica's current error
 * into vg; at ~800 times below the diode's current density it holds yr at 0.16 to 0.19 V,
-* which leaves the replica 0.3 V of VSD
+* which leaves the replica 0.3 V of VSD. The loop through vg crosses over near 8 kHz with
+* 73.6 to 75.5 deg of margin over the corners (design notes).
 XMCG  vg   nd  yr  VSS sky130_fd_pr__nfet_01v8     W=10 L=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * PSEUDO-RESISTORS
@@ -103,25 +105,45 @@ XMG6  g5   vg  g6  g4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd
 XMG7  g6   vg  VCM g4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * RESET
-* While RSTB is low, VN, VP and BPO are pinned to VCM and no loop closes around the OTA.
+* While RSTB is low, VN, VP, the middle nodes of both stacks and BPO are pinned to VCM, and
+* no loop closes around the OTA.
 * VN and VP: lvt PMOS in a well on VCM with the source on VCM, so no junction is biased;
-* off, the gate is at VDD (VSG -1.3 V). Equal switches on equal nodes inject equal charge,
-* which the pair sees as common mode.
+* off, the gate is at VDD (VSG -1.3 V) and VDS is near 0: under 0.1 fA into VN, 0.2% of a
+* stack's g Vt (rst_leak). On, 0.5 MOhm at ss_cold settles VN in microseconds. Equal
+* switches on nodes of equal capacitance (895 units each) inject equal charge, which the
+* pair sees as common mode.
 XRN   VN   RSTB VCM VCM sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRP   VP   RSTB VCM VCM sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* BPO: the OTA's output current flows here while pinned, so a wider switch (tens of mV at
-* 1.5 uA); its gate follows RSTB through two inverters, so BPO is freed after VN and VP
-XRO   BPO  rsto VCM VCM sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRD1N rstd RSTB VSS VSS sky130_fd_pr__nfet_01v8     W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRD1P rstd RSTB VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRD2N rsto rstd VSS VSS sky130_fd_pr__nfet_01v8     W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRD2P rsto rstd VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* middle nodes: f4 and g4 carry the stacks' wells, about 55 fF each (the low corner's
+* peaking), mostly gate to bulk on vg; any move of vg drags them, and they empty into VN
+* over the stack's own tens of ms. Minimum lvt switches: f4 moves 1.7 mV at release
+* (0.1 fC).
+XRF   f4   RSTB VCM VCM sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRG   g4   RSTB VCM VCM sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* BPO: the open-loop OTA drives up to 1.5 uA into it while pinned, and the level BPO holds
+* when VN is freed is the level it returns to, so an nfet: 1.2 kOhm at ss_cold (1.8 mV at
+* 1.5 uA). Its gate is RSTB inverted three times by L = 1.5 inverters, so BPO is freed
+* 1.9 to 3.4 ns after VN and VP (2.3 ns or more with a 1 ns RC edge on RSTB).
+XRO   BPO  rsto VCM VSS sky130_fd_pr__nfet_01v8     W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRD1N rstd RSTB VSS VSS sky130_fd_pr__nfet_01v8     W=0.42 L=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRD1P rstd RSTB VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRD2N rste rstd VSS VSS sky130_fd_pr__nfet_01v8     W=0.42 L=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRD2P rste rstd VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRD3N rsto rste VSS VSS sky130_fd_pr__nfet_01v8     W=0.42 L=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRD3P rsto rste VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * POWER-DOWN
 * VBP to VDD while PDB is low: the reference current goes to VDD, and every mirror, tail and
 * source built on VBP stops, the pseudo-resistor bias with them (10 nA into nd)
 XPV   VBP  PDB  VDD VDD sky130_fd_pr__pfet_01v8     W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* vg parked at VDD turns the stacks off; L = 8 keeps its off current into vg, part of the
-* 0.1 nA replica loop, well under 1 pA at ff_hot
-XPG   vg   PDB  VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* vg parked at VCM, not VDD: with the middle nodes pinned, vg drives 0.33 pF, and from VDD
+* 0.1 nA brought it down in 4.5 ms, past the 1 ms of RST. From VCM it moves at most 0.19 V
+* (0.31 V at ss_cold to 0.68 V at ff_hot) and is within 1.2 mV of rest when RST falls; the
+* stacks, pinned at both ends and in the middle, hold every inner node at VCM in power-down.
+* nfet at L = 4: off, its gate sits 0.3 V or more below both ends; 0.07 pA at ff_hot, its
+* drain junction (rst_leak)
+XPG   vg   pdl  VCM VSS sky130_fd_pr__nfet_01v8     W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* its gate: PDB inverted here, high in power-down
+XPIN  pdl  PDB  VSS VSS sky130_fd_pr__nfet_01v8     W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPIP  pdl  PDB  VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends chott_bpf

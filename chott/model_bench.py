@@ -1,21 +1,24 @@
 """Model bench: block runs of the transistors build the Verilog-A model's parameters;
-the model and the transistors then go through the same trim and tone.
+the model and the transistors then go through the same trim of the four sensors and
+each sensor's tone.
 
-One ngspice session holds the transistor channel (one corner, one mismatch draw) for
-the transistor trim and every block run, then the model. --model-only leaves out the
-transistor trim and tone (the mismatch runs of make model-mc).
+One ngspice session holds the transistor read-out with its four sensors (one corner, one
+mismatch draw) for every block run and the transistor trim, then the model. Block runs
+that differ between the sensors (the sensor sweep, r_sense) are read for each; those of
+the shared band-pass, array and buffer once, on sensor 0. --model-only leaves out the
+transistor trim and tones (the mismatch runs of make model-mc).
 """
 import math
-import os
+import numbers
 import subprocess
 import sys
-import time
 import tomllib
 from pathlib import Path
 
 from chott import lockin, model_params, trim, trim_bench
 from chott.model_params import ModelParamError
 from chott.spice import SpiceError
+from chott.trim_bench import SENSORS, TrimBenchError, stamp
 
 ROOT = trim_bench.ROOT
 SOURCE = ROOT / "model" / "chott.va"
@@ -33,40 +36,33 @@ ALL_CODES = tuple(range(64))
 BIT_CODES = (0, 1, 2, 4, 8, 16, 32, 31, 47, 55, 59, 61, 62, 63)
 BAND_LOW_HZ = 500.0
 BAND_HIGH_HZ = 2000.0
-SENSE = "v(xchott.xchannel.sense)"
+LOAD_OHM = 10e6        # the tester's load on OUT in benches/sources.inc
+IREF_SHUNT_OHM = 100e6  # and the reference's own shunt
+SENSE = "v(sense_t0)"  # the shared blocks are read through sensor 0
 BPO = "v(xchott.xchannel.bpo)"
 
-MODEL_DECK = """* model -- the Verilog-A channel through the production trim and the 0.5 K tone
-* TEMP is the die temperature in C (1 V per C); Vtone in series with SENS_S only
-* refers the model's noise to the input as the transistor benches do.
+MODEL_DECK = """* model -- the Verilog-A read-out, the trim of its four sensors and each one's tone
+* TEMP is the die temperature in C (1 V per C); each tile's tone is in series with its own
+* TEMP_i. Vtone_i in series with SENS_S_i only refers the model's noise to the input as the
+* transistor benches do. The pins and loads are the transistor benches' own.
 .include {card}
-Vdd   vdd 0 dc {vdd}
-Vtemp temp 0 dc {t_op} sin({t_op} 0 {tone_hz})
-Vtile sens_ref 0 dc 0
-Vtone sens_s sens_ref dc 0 ac 1
-Vd5   d5 0 dc 0
-Vd4   d4 0 dc 0
-Vd3   d3 0 dc 0
-Vd2   d2 0 dc 0
-Vd1   d1 0 dc 0
-Vd0   d0 0 dc 0
-Vsel  sel 0 dc 0
-Nchott vdd 0 temp sens_s sens_ref d5 d4 d3 d2 d1 d0 sel sense bpo out chott_m
-Rload out 0 10meg
-Cload out 0 10p
+.param vdd={vdd} code=0 sel=0
+.include {root}/benches/sources.inc
+Vtemp temp 0 dc {t_op}
+{tiles}
+Nchott vdd 0 iref vcm temp0 temp1 temp2 temp3 sens_s0 sens_s1 sens_s2 sens_s3
++      sense_t0 sense_t1 sense_t2 sense_t3 tile0 tile1 tile2 tile3
++      d5 d4 d3 d2 d1 d0 sel ss1 ss0 rst pd out refo bpo chott_m
 .end
 """
+
+TILE = """Vtemp{i} temp{i} temp dc 0
+Vtile{i} tile{i} 0 dc 0
+Vtone{i} sens_s{i} tile{i} dc 0 ac 0"""
 
 
 class ModelBenchError(RuntimeError):
     pass
-
-
-_START = time.monotonic()
-
-
-def stamp(step):
-    print(f"{step}: done at {time.monotonic() - _START:.1f} s")
 
 
 def magnitudes(session, numerator, denominator=None):
@@ -77,28 +73,43 @@ def magnitudes(session, numerator, denominator=None):
     return [abs(a / b) for a, b in zip(top, bottom)]
 
 
+def model_die(session, t):
+    session.command(f"alter vtemp dc = {t!r}")
+
+
+# BLOCK RUNS
+
 def sensor_sweep(session):
-    """DC sweep 0..70 C, SEL = 0, code 0 as on the tester: sensor fit and buffer line."""
+    """DC sweep 0..70 C, SEL = 0, code 0, sensor 0 selected as on the tester: a fit of
+    every sensor (all four are biased) and the buffer's line on sensor 0."""
     trim_bench.set_code(session, 0, 0)
+    trim_bench.set_sensor(session, 0)
     session.command(f"dc temp {trim.T1_C} {trim.T2_C} {SWEEP_STEP_C}")
-    sense = session.vector(SENSE)
-    source = session.vector("v(sens_s)")
-    out = trim_bench.reading(session)
     count = round((trim.T2_C - trim.T1_C) / SWEEP_STEP_C) + 1
-    if len(sense) != count:
-        raise ModelBenchError(f"the temperature sweep returned {len(sense)} points, not {count}")
     temps = [trim.T1_C + SWEEP_STEP_C * i for i in range(count)]
-    v0, st, k, residual = model_params.quadratic(temps, [s - r for s, r in zip(sense, source)], T0_C)
-    buf_os0, buf_gain0 = model_params.line(sense, out)
-    return {"v0": v0, "st": st, "k": k, "buf_os0": buf_os0, "buf_gain0": buf_gain0}, residual
+    params, residual = {}, 0.0
+    for sensor in SENSORS:
+        sense = session.vector(f"v(sense_t{sensor})")
+        source = session.vector(f"v(sens_s{sensor})")
+        if len(sense) != count:
+            raise ModelBenchError(
+                f"the temperature sweep returned {len(sense)} points, not {count}")
+        v0, st, k, fit = model_params.quadratic(temps, [s - r for s, r in zip(sense, source)], T0_C)
+        params.update({f"v0_{sensor}": v0, f"st_{sensor}": st, f"k_{sensor}": k})
+        residual = max(residual, fit)
+    params["buf_os0"], params["buf_gain0"] = model_params.line(session.vector(SENSE),
+                                                               session.vector("v(out)"))
+    stamp("sensor sweep")
+    return params, residual
 
 
 def code_ac(session, t_op, codes, r_sense):
-    """AC 100 Hz to 10 kHz per code, SEL = 1: gain SENSE to BPO at 1 kHz, the sense
-    node's capacitances, the buffer's gain at 1 kHz. The frequencies cost little: the
-    operating point of each code is most of the time."""
-    session.command(f"option temp={t_op}")
-    session.command("alter @vtone[acmag] = 1")
+    """AC 100 Hz to 10 kHz per code, SEL = 1, sensor 0: gain SENSE to BPO at 1 kHz, the
+    sense node's capacitances, the buffer's gain at 1 kHz. The frequencies cost little:
+    the operating point of each code is most of the time."""
+    trim_bench.die_temperature(session, t_op)
+    trim_bench.set_sensor(session, 0)
+    session.command("alter @vtone0[acmag] = 1")
     gain_1k, c_f, c_in, buffer, residual = {}, {}, {}, {}, 0.0
     for code in codes:
         trim_bench.set_code(session, code, 1)
@@ -111,34 +122,46 @@ def code_ac(session, t_op, codes, r_sense):
         buffer[code] = magnitudes(session, "v(out)", BPO)[tone]
         c_f[code], c_in[code], fit = model_params.sense_caps(f, session.vector(SENSE), r_sense)
         residual = max(residual, fit)
+    stamp(f"AC at {len(gain_1k)} codes")
     return gain_1k, c_f, c_in, buffer, residual
 
 
 def code63_sweep(session, t_op):
     """AC sweep at code 63 as benches/gain.sp: fL, fH, the sense pole, the buffer pole."""
-    session.command(f"option temp={t_op}")
+    trim_bench.die_temperature(session, t_op)
     trim_bench.set_code(session, 63, 1)
     session.command("ac dec 50 0.05 10meg")
     f = [abs(x) for x in session.vector("frequency")]
     f_low, f_high = model_params.corners(f, magnitudes(session, BPO, SENSE))
     sense_pole = model_params.low_pass_corner(f, magnitudes(session, SENSE))
     f_buf = model_params.low_pass_corner(f, magnitudes(session, "v(out)", BPO))
+    stamp("code 63 sweep")
     return f_low, f_high, sense_pole, f_buf
 
 
 def rest(session, t_op):
-    """Operating point at SEL = 1, code 63: BPO at rest and OUT on it."""
-    session.command(f"option temp={t_op}")
+    """Operating point at SEL = 1, code 63, sensor 0: BPO at rest against VCM, OUT on it,
+    the reference's diode and the supply current beyond the reference and the load."""
+    trim_bench.die_temperature(session, t_op)
     trim_bench.set_code(session, 63, 1)
     session.command("op")
-    return session.value(BPO), session.value("v(out)")
+    bpo, out, iref = session.value(BPO), session.value("v(out)"), session.value("v(iref)")
+    reference = trim_bench.IREF_A + iref / IREF_SHUNT_OHM
+    return {
+        "bpo": bpo,
+        "bpo_os": bpo - session.value("v(vcm)"),
+        "out": out,
+        "v_ref": session.value("v(vdd)") - iref,
+        "i_dd": -session.value("i(vdd)") - reference - out / LOAD_OHM,
+    }
 
 
 def noise_spectrum(session, t_op, output="v(out)", code=63):
-    """Input-referred noise density at Vtone."""
-    session.command(f"option temp={t_op}")
+    """Input-referred noise density at Vtone0, sensor 0 selected."""
+    trim_bench.die_temperature(session, t_op)
     trim_bench.set_code(session, code, 1)
-    session.command(f"noise {output} vtone dec 20 {NOISE_START_HZ} {NOISE_STOP_HZ}")
+    trim_bench.set_sensor(session, 0)
+    session.command(f"noise {output} vtone0 dec 20 {NOISE_START_HZ} {NOISE_STOP_HZ}")
     integrated = session.current_plot()
     if not integrated.startswith("noise"):
         raise ModelBenchError(f"the noise analysis left plot '{integrated}' current")
@@ -149,16 +172,14 @@ def noise_spectrum(session, t_op, output="v(out)", code=63):
 
 
 def block_runs(session, t_op, codes):
-    """Every parameter of the model from the transistor channel at this corner and draw."""
+    """Every parameter of the model from the transistor read-out at this corner and draw."""
     params, sensor_residual = sensor_sweep(session)
-    stamp("sensor sweep")
-    st_sensor, _, r_sense = trim_bench.sensor_st(session, t_op)
-    bpo_dc, out_rest = rest(session, t_op)
-    stamp("r_sense and rest")
-    gain_1k, c_f, c_in, buffer, sense_residual = code_ac(session, t_op, codes, r_sense)
-    stamp(f"AC at {len(gain_1k)} codes")
+    slopes = trim_bench.sensor_slopes(session, t_op)
+    for sensor in SENSORS:
+        params[f"r_sense_{sensor}"] = slopes[sensor].r_sense
+    level = rest(session, t_op)
+    gain_1k, c_f, c_in, buffer, sense_residual = code_ac(session, t_op, codes, slopes[0].r_sense)
     f_low, f_high, sense_pole, f_buf = code63_sweep(session, t_op)
-    stamp("code 63 sweep")
     shape = model_params.band_shape(AC_LOW_HZ, f_low, f_high)
     g0, g_bits, gain_residual = model_params.bit_weights({c: g / shape for c, g in gain_1k.items()})
     cin0, cin_bits, cin_residual = model_params.bit_weights(c_in)
@@ -167,22 +188,26 @@ def block_runs(session, t_op, codes):
     # the noisier of codes 0 and 63, as the noise bench reads them
     spectra = [noise_spectrum(session, t_op, code=code) for code in (0, 63)]
     noise_mk, f, density = max(
-        (1000 * model_params.noise_rms(f, d, BAND_LOW_HZ, BAND_HIGH_HZ) / abs(st_sensor), f, d)
+        (1000 * model_params.noise_rms(f, d, BAND_LOW_HZ, BAND_HIGH_HZ) / abs(slopes[0].st_sensor),
+         f, d)
         for f, d in spectra)
     white, flicker = model_params.noise_fit(f, density)
     stamp("noise")
     params.update({
-        "t0": T0_C, "r_sense": r_sense,
+        "t0": T0_C,
         "cin0": cin0, **{f"cin_b{bit}": w for bit, w in enumerate(cin_bits)},
         "cf0": cf0, **{f"cf_b{bit}": w for bit, w in enumerate(cf_bits)},
         "g0": g0, **{f"g_b{bit}": w for bit, w in enumerate(g_bits)},
-        "f_low": f_low, "f_high": f_high, "bpo_dc": bpo_dc,
-        "buf_os1": out_rest - buf_gain1 * bpo_dc, "buf_gain1": buf_gain1, "f_buf": f_buf,
-        "nt_white": math.sqrt(white) / abs(params["st"]),
-        "nt_flicker": math.sqrt(flicker / 1000.0) / abs(params["st"]),
+        "f_low": f_low, "f_high": f_high, "bpo_os": level["bpo_os"],
+        "buf_os1": level["out"] - buf_gain1 * level["bpo"], "buf_gain1": buf_gain1,
+        "f_buf": f_buf,
+        "v_ref": level["v_ref"], "i_dd": max(level["i_dd"], 0.0),
+        "nv_white": math.sqrt(white),
+        "nv_flicker": math.sqrt(flicker / 1000.0),
     })
     figures = {
-        "st_sensor_mv_per_k": 1000 * abs(st_sensor),
+        **{f"st_sensor{sensor}_mv_per_k": 1000 * abs(slopes[sensor].st_sensor)
+           for sensor in SENSORS},
         "sensor_fit_resid_uv": 1e6 * sensor_residual,
         "gain_fit_resid_pct": 100 * gain_residual,
         "cin_fit_resid_pct": 100 * cin_residual,
@@ -191,12 +216,15 @@ def block_runs(session, t_op, codes):
         "g63_transistor": gain_1k[63] if 63 in gain_1k else math.nan,
         "sense_pole_transistor_khz": sense_pole / 1000,
         "noise_transistor_mk": noise_mk,
+        "i_dd_transistor_ua": 1e6 * level["i_dd"],
     }
-    return params, figures
+    return params, figures, slopes
 
+
+# THE MODEL
 
 def card(params):
-    lines = ["* chott_m: Verilog-A channel model, parameters from the block runs of this run",
+    lines = ["* chott_m: Verilog-A read-out model, parameters from the block runs of this run",
              ".model chott_m chott_model"]
     lines += [f"+ {name}={value!r}" for name, value in params.items()]
     return "\n".join(lines) + "\n"
@@ -212,61 +240,107 @@ def compile_model(run):
     return osdi
 
 
+def model_deck(path, card_path, vdd, t_op):
+    tiles = "\n".join(TILE.format(i=sensor) for sensor in SENSORS)
+    path.write_text(MODEL_DECK.format(card=card_path, vdd=vdd, t_op=t_op, root=ROOT, tiles=tiles))
+    return path
+
+
 def model_runs(session, run, params, t_op, vdd, k_trim, table):
-    """Load the model into the session, check it against its parameters, trim and tone."""
+    """Load the model into the session, check it against its parameters, then the
+    production trim of the four sensors and each sensor's tone on its own TEMP_i."""
     (run / "chott_model.inc").write_text(card(params))
-    deck = run / "model.sp"
-    deck.write_text(MODEL_DECK.format(card=run / "chott_model.inc", vdd=vdd, t_op=t_op,
-                                      tone_hz=trim_bench.TONE_HZ))
+    deck = model_deck(run / "model.sp", run / "chott_model.inc", vdd, t_op)
     session.command(f"osdi {compile_model(run)}")
     session.source(deck)
-    st_op = params["st"] + 2 * params["k"] * (t_op - params["t0"])
+    st_op = {sensor: params[f"st_{sensor}"] + 2 * params[f"k_{sensor}"] * (t_op - params["t0"])
+             for sensor in SENSORS}
 
-    # the model's own figures at code 63
+    # the model's own figures at code 63, sensor 0
     trim_bench.set_code(session, 63, 1)
+    trim_bench.set_sensor(session, 0)
+    session.command("alter @vtone0[acmag] = 1")
     session.command("ac dec 50 0.05 10meg")
     f = [abs(x) for x in session.vector("frequency")]
-    sense_pole = model_params.low_pass_corner(f, magnitudes(session, "v(sense)"))
+    sense_pole = model_params.low_pass_corner(f, magnitudes(session, "v(sense_t0)"))
     session.command(f"ac lin 1 {AC_LOW_HZ} {AC_LOW_HZ}")
-    g63 = magnitudes(session, "v(bpo)", "v(sense)")[0]
-    f_noise, density = noise_spectrum(session, t_op)
-    noise_mk = 1000 * model_params.noise_rms(f_noise, density, BAND_LOW_HZ, BAND_HIGH_HZ) / abs(st_op)
-    density_1k = math.sqrt(params["nt_white"] ** 2 + params["nt_flicker"] ** 2)
+    g63 = magnitudes(session, "v(bpo)", "v(sense_t0)")[0]
+    f_noise, density = noise_spectrum(session, t_op, output="v(out)")
+    noise_rms = model_params.noise_rms(f_noise, density, BAND_LOW_HZ, BAND_HIGH_HZ)
+    noise_mk = 1000 * noise_rms / abs(st_op[0])
+    density_1k = math.hypot(params["nv_white"], params["nv_flicker"])
 
-    # the production trim and the 0.5 K tone on the temperature input
-    v1, v2 = trim_bench.tester_reads(session, sweep="vtemp")
-    result = trim.trim(trim.T1_C, v1, trim.T2_C, v2, t_op, k_trim, table)
-    trim_bench.set_code(session, result.code, 1)
-    tone = trim_bench.lock_in(session, run, "vtemp", t_op, trim_bench.TONE_K, record="tone_model.csv")
-    g_code = params["g0"] + sum(params[f"g_b{bit}"] for bit in range(6) if (result.code >> bit) & 1)
-    return {
-        "sens_model_mv_per_k": 1000 * tone.amplitude / trim_bench.TONE_K,
-        "code_model": result.code,
-        "v1_model_mv": 1000 * v1,
-        "v2_model_mv": 1000 * v2,
-        "chord_model_mv_per_k": -1000 * result.chord_v_per_k,
-        "st_mv_per_k": -1000 * params["st"],
-        "st_op_mv_per_k": -1000 * st_op,
-        "k_uv_per_k2": 1e6 * params["k"],
-        "v0_mv": 1000 * params["v0"],
-        "r_sense_mohm": params["r_sense"] / 1e6,
+    # the production trim and each sensor's 0.5 K tone on its temperature input
+    readings = trim_bench.tester_reads(session, die=model_die)
+    codes = trim_bench.trim_all(readings, t_op, k_trim, table)
+    model_die(session, t_op)
+    figures, sens = {}, {}
+    for sensor in SENSORS:
+        code = codes[sensor].code
+        trim_bench.set_code(session, code, 1)
+        trim_bench.set_sensor(session, sensor)
+        tone = trim_bench.lock_in(session, run, f"vtemp{sensor}", 0.0, trim_bench.TONE_K,
+                                  record="tone_model.csv" if sensor == 0 else None)
+        stamp(f"model sensor {sensor} tone")
+        sens[sensor] = trim_bench.sens_mv_per_k(tone)
+        g_code = params["g0"] + sum(params[f"g_b{bit}"] for bit in range(6) if (code >> bit) & 1)
+        figures.update({
+            f"sens_model{sensor}_mv_per_k": sens[sensor],
+            f"code_model{sensor}": code,
+            f"chord_model{sensor}_mv_per_k": -1000 * codes[sensor].chord_v_per_k,
+            f"st{sensor}_mv_per_k": -1000 * params[f"st_{sensor}"],
+            f"st_op{sensor}_mv_per_k": -1000 * st_op[sensor],
+            f"k{sensor}_uv_per_k2": 1e6 * params[f"k_{sensor}"],
+            f"v0_{sensor}_mv": 1000 * params[f"v0_{sensor}"],
+            f"r_sense{sensor}_mohm": params[f"r_sense_{sensor}"] / 1e6,
+            f"g_code{sensor}": g_code,
+            f"window_model{sensor}_err_pct": 100 * tone.window_error,
+        })
+    figures.update(trim_bench.reading_figures(readings, suffix="_model"))
+    worst, _ = trim_bench.worst_sensor({sensor: sens[sensor] / trim.TARGET_MV_PER_K - 1
+                                        for sensor in SENSORS})
+    figures.update({
+        "model_worst_sensor": worst,
+        "sens_model_mv_per_k": sens[worst],
         "g0": params["g0"],
         "g63": g63,
-        "g_code": g_code,
         "f_low_hz": params["f_low"],
         "f_high_khz": params["f_high"] / 1000,
         "sense_pole_khz": sense_pole / 1000,
         "cin63_pf": 1e12 * (params["cin0"] + sum(params[f"cin_b{bit}"] for bit in range(6))),
         "cf63_pf": 1e12 * (params["cf0"] + sum(params[f"cf_b{bit}"] for bit in range(6))),
+        "bpo_os_mv": 1000 * params["bpo_os"],
         "buf_os0_mv": 1000 * params["buf_os0"],
         "buf_gain0": params["buf_gain0"],
         "buf_os1_mv": 1000 * params["buf_os1"],
         "buf_gain1": params["buf_gain1"],
         "f_buf_khz": params["f_buf"] / 1000,
-        "noise_1k_mk_per_rthz": 1000 * density_1k,
+        "v_ref_v": params["v_ref"],
+        "i_dd_ua": 1e6 * params["i_dd"],
+        "noise_1k_mk_per_rthz": 1000 * density_1k / abs(st_op[0]),
         "noise_model_mk": noise_mk,
         "tone_model_cycles": tone.cycles,
-    }
+    })
+    return figures, sens
+
+
+def agreement(sens_model, sens_transistor):
+    """Each sensor's model against its transistors, and the worst sensor's: figures."""
+    errors = {}
+    for sensor in SENSORS:
+        pair = []
+        for name, sens in (("model's", sens_model), ("transistors'", sens_transistor)):
+            value = sens.get(sensor) if isinstance(sens, dict) else None
+            if (not isinstance(value, numbers.Real) or isinstance(value, bool)
+                    or not math.isfinite(value) or value <= 0.0):
+                raise ModelBenchError(f"sensor {sensor}: the {name} sensitivity {value!r} is "
+                                      "not a finite positive number")
+            pair.append(value)
+        errors[sensor] = pair[0] / pair[1] - 1
+    worst, error = trim_bench.worst_sensor(errors)
+    figures = {f"agree{sensor}_pct": 100 * abs(errors[sensor]) for sensor in SENSORS}
+    figures.update({"agree_worst_sensor": worst, "agree_pct": 100 * abs(error)})
+    return figures
 
 
 def main(model_only=False, codes=ALL_CODES):
@@ -274,30 +348,30 @@ def main(model_only=False, codes=ALL_CODES):
     netlist = trim_bench.environment("SIGNOFF_NETLIST")
     run = Path(trim_bench.environment("SIGNOFF_DIR"))
     t_op = float(trim_bench.environment("SIGNOFF_TEMP"))
-    vdd = float(trim_bench.environment("SIGNOFF_VDD"))
+    vdd = trim_bench.supply()
     table = trim.load_table(trim_bench.TABLE)
     k_trim = tomllib.loads(trim_bench.CURVATURE.read_text())["k_v_per_k2"]
 
     session = trim_bench.start(run, header, netlist, name="channel")
-    session.command(f"option temp={t_op}")
+    trim_bench.die_temperature(session, t_op)
     session.command("op")
     figures = {}
     # block runs first: an operating point after the long tone transient takes twice as long
-    params, block = block_runs(session, t_op, codes)
+    params, block, slopes = block_runs(session, t_op, codes)
     if not model_only:
-        session.command(f"option temp={t_op}")
-        v1, v2 = trim_bench.tester_reads(session)
-        transistor = trim_bench.transistor_trim(session, run, t_op, v1, v2, k_trim, table)
+        readings = trim_bench.tester_reads(session)
+        transistor, sens_transistor = trim_bench.transistor_trim(
+            session, run, t_op, readings, k_trim, table, slopes)
+        for sensor in SENSORS:
+            figures[f"sens_transistor{sensor}_mv_per_k"] = sens_transistor[sensor]
+            figures[f"code_transistor{sensor}"] = transistor[f"code{sensor}"]
         figures["sens_transistor_mv_per_k"] = transistor["sens_mv_per_k"]
-        figures["code_transistor"] = transistor["code"]
-        stamp("transistor trim and tone")
-    figures.update(model_runs(session, run, params, t_op, vdd, k_trim, table))
-    stamp("model trim and tone")
+    model, sens_model = model_runs(session, run, params, t_op, vdd, k_trim, table)
+    figures.update(model)
     figures.update(block)
     session.close()
     if not model_only:
-        figures["agree_pct"] = 100 * abs(figures["sens_model_mv_per_k"]
-                                         / figures["sens_transistor_mv_per_k"] - 1)
+        figures.update(agreement(sens_model, sens_transistor))
     trim_bench.report(figures)
 
 
@@ -310,6 +384,6 @@ if __name__ == "__main__":
         main(model_only="--model-only" in arguments,
              codes=BIT_CODES if "--bit-codes" in arguments else ALL_CODES)
     except (SpiceError, trim.TrimError, lockin.LockinError, ModelParamError,
-            ModelBenchError) as error:
+            ModelBenchError, TrimBenchError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

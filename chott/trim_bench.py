@@ -1,9 +1,15 @@
-"""Trim bench: the production trim, then the 0.5 K tone at 1 kHz, in one ngspice session."""
+"""Trim bench: the production trim of the four sensors, then each sensor's 0.5 K tone at
+1 kHz, in one ngspice session (one corner, one mismatch draw)."""
 import math
+import numbers
 import os
 import sys
+import time
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 from chott import lockin, trim
 from chott.spice import Session, SpiceError
@@ -11,28 +17,58 @@ from chott.spice import Session, SpiceError
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "chott" / "gain_table.csv"
 CURVATURE = ROOT / "chott" / "curvature.toml"
+SENSORS = range(trim.SENSOR_COUNT)
 IREF_A = 1e-6       # the bench reference of benches/sources.inc
 TONE_K = 0.5
 TONE_HZ = 1000.0
-TILE_DROP_V = 1e-3   # tile ground 1 mV above VSS at T2 only: the Kelvin reading must cancel it
-SETTLE_S = 4e-3
-STOP_S = 14e-3
+TILE_DROP_V = 1e-3   # every tile ground up at T2 only: the Kelvin reading must cancel it
+# 1 ms and 4 cycles read within 0.005% of the 20 to 40 ms of one long record at tt,
+# ss_cold and ff_hot; the bench prints the error of the window against its last half
+SETTLE_S = 1e-3
+CYCLES = 4
+STOP_S = SETTLE_S + CYCLES / TONE_HZ
 STEP_S = 5e-6         # 200 points a cycle: the trapezoid reads the amplitude 0.008% low
+EDGE_S = 5e-9         # the aggressor's rise and fall
 
-DECK = """* trim -- production trim, then the 0.5 K tone at 1 kHz
+DECK = """* trim -- production trim of the four sensors, then each sensor's 0.5 K tone at 1 kHz
 .include {header}
 .include {netlist}
 .include {root}/cells/chott.spice
 .option gmin=1e-15
 .param code=0 sel=0
 .include {root}/benches/sources.inc
-Xchott vdd 0 iref vcm sens_s sens_ref d5 d4 d3 d2 d1 d0 sel out chott
-Vtile sens_ref 0 dc 0
-Vtone sens_s sens_ref dc 0 sin(0 0 {tone_hz})
+.include {root}/benches/tiles.inc
+Xchott vdd 0 iref vcm sense0 sense1 sense2 sense3 sens_ref0 sens_ref1 sens_ref2 sens_ref3
++      d5 d4 d3 d2 d1 d0 sel ss1 ss0 rst pd out refo chott
 .end
 """
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+
+
+class TrimBenchError(RuntimeError):
+    pass
+
+
+_START = time.monotonic()
+
+
+def stamp(step):
+    print(f"{step}: done at {time.monotonic() - _START:.1f} s")
+
+
+@dataclass(frozen=True)
+class Slope:
+    st_sensor: float    # V/K, the mirror's drift taken out
+    st_whole: float     # V/K, the whole die warmed
+    r_sense: float      # Ohm
+
+
+@dataclass(frozen=True)
+class Tone:
+    amplitude: float     # V at OUT, lock-in over the whole window
+    cycles: int
+    window_error: float  # whole window against its last half, as a share
 
 
 def environment(name):
@@ -42,107 +78,311 @@ def environment(name):
     return value
 
 
-def set_code(session, code, select):
-    for bit in range(6):
-        level = float(os.environ["SIGNOFF_VDD"]) * ((code >> bit) & 1)
-        session.command(f"alter vd{bit} dc = {level}")
-    session.command(f"alter vsel dc = {float(os.environ['SIGNOFF_VDD']) * select}")
+def supply():
+    return float(environment("SIGNOFF_VDD"))
 
 
-def reading(session):
-    out = session.vector("v(out)")
-    ref = session.vector("v(sens_ref)")
-    return [trim.sense_reading(o, r) for o, r in zip(out, ref)]
+# WINDOW AND WORST SENSOR
 
+def worst_sensor(errors):
+    """The sensor whose error lies furthest from zero, either side: (sensor, error).
 
-def sensor_op(session):
-    """V(SENSE) - V(SENS_S) and the sensor current, read through the tone source."""
-    session.command("op")
-    sense = session.value("v(xchott.xchannel.sense)") - session.value("v(sens_s)")
-    return sense, session.value("i(vtone)")
-
-
-def sensor_st(session, t):
-    """Sensor-only ST at t: dV/dT of SENSE less r_sense x dI/dT of the sensor current.
-
-    Also the whole-die slope of the tester's reading, so SEL = 0 as on the tester.
-    r_sense comes from two operating points at IREF +-1%, so no device inside the
-    drawn sensor is read.
+    errors maps every sensor 0..3 to a relative error (sens / 80 - 1, model / transistor
+    - 1, ...). A missing sensor or a value that is not a finite number raises.
     """
-    set_code(session, 0, 0)
-    session.command(f"option temp={t}")
-    session.command(f"alter iiref dc = {IREF_A * 1.01!r}")
-    v_up, i_up = sensor_op(session)
-    session.command(f"alter iiref dc = {IREF_A * 0.99!r}")
-    v_down, i_down = sensor_op(session)
-    session.command(f"alter iiref dc = {IREF_A!r}")
-    r_sense = (v_up - v_down) / (i_up - i_down)
-    session.command(f"dc temp {t - 1} {t + 1} 1")
-    sense = [s - r for s, r in zip(session.vector("v(xchott.xchannel.sense)"), session.vector("v(sens_s)"))]
-    current = session.vector("i(vtone)")
-    whole = reading(session)
-    st_sensor = (sense[2] - sense[0]) / 2.0 - r_sense * (current[2] - current[0]) / 2.0
-    st_whole = (whole[2] - whole[0]) / 2.0
-    return st_sensor, st_whole, r_sense
+    if not isinstance(errors, dict):
+        raise TrimBenchError(
+            f"errors must map each sensor to a number, not {type(errors).__name__}")
+    missing = [sensor for sensor in SENSORS if sensor not in errors]
+    extra = [sensor for sensor in errors if sensor not in SENSORS]
+    if missing or extra:
+        raise TrimBenchError(
+            f"errors must be given for sensors 0 to {len(SENSORS) - 1} exactly: "
+            f"missing {missing}, unknown {extra}")
+    for sensor in SENSORS:
+        value = errors[sensor]
+        if (not isinstance(value, numbers.Real) or isinstance(value, bool)
+                or not math.isfinite(value)):
+            raise TrimBenchError(f"sensor {sensor}: error {value!r} is not a finite number")
+    # ties go to the lower sensor
+    sensor = max(SENSORS, key=lambda index: (abs(errors[index]), -index))
+    return sensor, errors[sensor]
 
 
-def lock_in(session, run, source, offset, amplitude, record=None):
-    """Run the tone on the SIN source `source` and demodulate V(OUT): amplitude in V."""
-    session.command(f"alter @{source}[sin] = [ {offset!r} {amplitude!r} {TONE_HZ} ]")
-    session.command(f"tran {STEP_S} {STOP_S} 0 {STEP_S}")
-    session.command("linearize v(out)")
-    time = session.vector("time")
-    out = session.vector("v(out)")
-    window = [index for index, t_s in enumerate(time) if t_s >= SETTLE_S]
-    result = lockin.demodulate([time[i] for i in window], [out[i] for i in window], TONE_HZ)
-    if record:
-        with open(run / record, "w") as output:
-            output.write("time_s,out_v\n")
-            output.writelines(f"{t_s!r},{v!r}\n" for t_s, v in zip(time, out))
-    return result
+def window_lockin(time, out, settle_s=SETTLE_S, f_hz=TONE_HZ):
+    """Lock-in of the record after settle_s, and the error of that window against its
+    own last half: a window still settling reads differently from its later part.
+    Returns Tone (amplitude over the whole window)."""
+    time = np.asarray(time, dtype=float)
+    out = np.asarray(out, dtype=float)
+    if time.shape != out.shape or time.ndim != 1:
+        raise lockin.LockinError(
+            f"Time and OUT must be 1-D records of equal length, got {time.shape} and {out.shape}")
+    if time.size == 0 or not np.isfinite(time).all() or time[-1] <= settle_s:
+        raise lockin.LockinError(f"The record does not reach past the settling time of "
+                                 f"{settle_s * 1e3:g} ms")
+    # a millionth of a cycle of slack: the grid point at settle_s may fall a hair after it
+    window = time >= settle_s - 1e-6 / f_hz
+    whole = lockin.demodulate(time[window], out[window], f_hz)
+    if whole.cycles < 2 * lockin.MIN_CYCLES:
+        raise lockin.LockinError(
+            f"The window after {settle_s * 1e3:g} ms holds {whole.cycles} cycles: its error "
+            f"against its last half needs at least {2 * lockin.MIN_CYCLES}")
+    # a hair over half the cycles, so that the lock-in keeps exactly that many
+    last = time >= time[-1] - (whole.cycles // 2 + 0.01) / f_hz
+    half = lockin.demodulate(time[last], out[last], f_hz)
+    return Tone(amplitude=whole.amplitude, cycles=whole.cycles,
+                window_error=whole.amplitude / half.amplitude - 1.0)
 
 
-def tone(session, run, code, st_sensor, t, record=None):
-    """Channel sensitivity in mV/K at t for a 0.5 K tone scaled by the sensor-only ST."""
-    amplitude = TONE_K * abs(st_sensor)
-    set_code(session, code, 1)
-    session.command(f"option temp={t}")
-    result = lock_in(session, run, "vtone", 0.0, amplitude, record)
-    print(f"tone at {t:g} C scaled by the sensor-only ST: {1000 * amplitude:.4f} mV "
-          f"= {TONE_K} K x {1000 * abs(st_sensor):.4f} mV/K, in series with SENS_S")
-    return 1000 * result.amplitude / TONE_K, result.cycles
-
-
-def tester_reads(session, sweep="temp"):
-    """V(OUT) - V(SENS_REF) with SEL = 0 at T1 and T2, the tile ground 1 mV up at T2.
-
-    sweep is what sets the die temperature: ngspice's temp, or a model's input source.
-    """
-    set_code(session, 0, 0)
-    session.command(f"dc {sweep} {trim.T1_C} {trim.T2_C} {trim.T2_C - trim.T1_C}")
-    v1 = reading(session)[0]
-    session.command(f"alter vtile dc = {TILE_DROP_V}")
-    session.command(f"dc {sweep} {trim.T1_C} {trim.T2_C} {trim.T2_C - trim.T1_C}")
-    v2 = reading(session)[-1]
-    session.command("alter vtile dc = 0")
-    return v1, v2
-
+# SESSION
 
 def start(run, header, netlist, name="trim"):
     run.mkdir(parents=True, exist_ok=True)
     (run / ".spiceinit").write_text(SPICEINIT)
     deck = run / f"{name}.sp"
-    deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, tone_hz=TONE_HZ))
+    deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT))
     os.chdir(run)
     session = Session(run / "ngspice.log")
     session.source(deck)
     return session
 
 
+def set_code(session, code, select):
+    for bit in range(6):
+        session.command(f"alter vd{bit} dc = {supply() * ((code >> bit) & 1)!r}")
+    session.command(f"alter vsel dc = {supply() * select!r}")
+
+
+def set_sensor(session, sensor):
+    session.command(f"alter vss1 dc = {supply() * ((sensor >> 1) & 1)!r}")
+    session.command(f"alter vss0 dc = {supply() * (sensor & 1)!r}")
+
+
+def die_temperature(session, t):
+    session.command(f"option temp={t!r}")
+
+
+# TESTER'S READS
+
+def read_sensors(session, t, die=die_temperature):
+    """V(OUT) and V(REFO) of each sensor at t: one DC sweep of SS0 inside SS1."""
+    die(session, t)
+    level = supply()
+    session.command(f"dc vss0 0 {level!r} {level!r} vss1 0 {level!r} {level!r}")
+    out, refo = session.vector("v(out)"), session.vector("v(refo)")
+    if len(out) != len(SENSORS) or len(refo) != len(SENSORS):
+        raise TrimBenchError(f"the sweep over SS returned {len(out)} points, not {len(SENSORS)}")
+    return [trim.Reading(v_out=o, v_refo=r) for o, r in zip(out, refo)]
+
+
+def tester_reads(session, die=die_temperature):
+    """Each sensor's V(OUT) and V(REFO) with SEL = 0 at T1 and T2, every tile ground
+    TILE_DROP_V up at T2. die sets the die temperature: ngspice's, or a model's input."""
+    set_code(session, 0, 0)
+    first = read_sensors(session, trim.T1_C, die)
+    for sensor in SENSORS:
+        session.command(f"alter vtile{sensor} dc = {TILE_DROP_V!r}")
+    second = read_sensors(session, trim.T2_C, die)
+    for sensor in SENSORS:
+        session.command(f"alter vtile{sensor} dc = 0")
+    stamp("tester's reads")
+    return {sensor: (first[sensor], second[sensor]) for sensor in SENSORS}
+
+
+def reading_figures(readings, suffix=""):
+    figures = {}
+    for sensor, pair in readings.items():
+        for reading, t in zip(pair, (trim.T1_C, trim.T2_C)):
+            figures[f"read{sensor}_{t:g}c{suffix}_mv"] = 1000 * (reading.v_out - reading.v_refo)
+        figures[f"refo{sensor}_{trim.T2_C:g}c{suffix}_mv"] = 1000 * pair[1].v_refo
+    return figures
+
+
+def trim_all(readings, t_op, k, table):
+    """The production trim of the four sensors; a refused sensor fails the bench."""
+    codes, refused = trim.trim_sensors(readings, t_op, k, table)
+    if refused:
+        for sensor in sorted(refused):
+            print(f"refused: {refused[sensor]}")
+        raise TrimBenchError(
+            "; ".join(refused[sensor] for sensor in sorted(refused))
+            + ": a working chip must trim all four sensors")
+    return codes
+
+
+# SENSOR-ONLY SLOPE
+
+def sensor_points(session):
+    """V(SENSE_i) - V(SENS_S_i) and the sensor current of every sensor, from one operating point."""
+    session.command("op")
+    return [(session.value(f"v(sense_t{sensor})") - session.value(f"v(sens_s{sensor})"),
+             session.value(f"i(vtone{sensor})")) for sensor in SENSORS]
+
+
+def sensor_slopes(session, t):
+    """Sensor-only ST, whole-die slope and r_sense of every sensor at t.
+
+    Every sensor is biased at once, so one IREF +-1% pair of operating points gives each
+    r_sense and one +-1 K sweep each slope; ST less r_sense x dI/dT takes out the mirror's
+    drift, which the 1 kHz tone does not carry. No device inside a drawn cell is read.
+    """
+    set_code(session, 0, 0)
+    die_temperature(session, t)
+    session.command(f"alter iiref dc = {IREF_A * 1.01!r}")
+    up = sensor_points(session)
+    session.command(f"alter iiref dc = {IREF_A * 0.99!r}")
+    down = sensor_points(session)
+    session.command(f"alter iiref dc = {IREF_A!r}")
+    session.command(f"dc temp {t - 1!r} {t + 1!r} 2")
+    slopes = []
+    for sensor in SENSORS:
+        (v_up, i_up), (v_down, i_down) = up[sensor], down[sensor]
+        r_sense = (v_up - v_down) / (i_up - i_down)
+        sense = [s - r for s, r in zip(session.vector(f"v(sense_t{sensor})"),
+                                       session.vector(f"v(sens_s{sensor})"))]
+        current = session.vector(f"i(vtone{sensor})")
+        if len(sense) != 2:
+            raise TrimBenchError(f"the +-1 K sweep returned {len(sense)} points, not 2")
+        st_whole = (sense[1] - sense[0]) / 2.0
+        slopes.append(Slope(st_sensor=st_whole - r_sense * (current[1] - current[0]) / 2.0,
+                            st_whole=st_whole, r_sense=r_sense))
+    stamp(f"sensor slopes at {t:g} C")
+    return slopes
+
+
+# TONE
+
+def lock_in(session, run, source, offset, amplitude, aggressor=None, record=None):
+    """The tone on the SIN source `source`, V(OUT) demodulated: Tone.
+
+    aggressor names a source driven as a full-swing square wave, high while the tone's
+    sine is positive. Both sources are quiet again afterwards.
+    """
+    period = 1.0 / TONE_HZ
+    session.command(f"alter @{source}[sin] = [ {offset!r} {amplitude!r} {TONE_HZ!r} ]")
+    if aggressor:
+        session.command(f"alter @{aggressor}[pulse] = [ 0 {supply()!r} 0 {EDGE_S!r} {EDGE_S!r} "
+                        f"{period / 2 - EDGE_S!r} {period!r} ]")
+    try:
+        session.command(f"tran {STEP_S!r} {STOP_S!r} 0 {STEP_S!r}")
+        session.command("linearize v(out)")
+        time = session.vector("time")
+        out = session.vector("v(out)")
+    finally:
+        session.command(f"alter @{source}[sin] = [ {offset!r} 0 {TONE_HZ!r} ]")
+        if aggressor:
+            session.command(f"alter @{aggressor}[pulse] = [ 0 0 0 {EDGE_S!r} {EDGE_S!r} "
+                            f"{period / 2 - EDGE_S!r} {period!r} ]")
+    if record:
+        with open(run / record, "w") as output:
+            output.write("time_s,out_v\n")
+            output.writelines(f"{t_s!r},{v!r}\n" for t_s, v in zip(time, out))
+    return window_lockin(time, out)
+
+
+def sensor_tone(session, run, sensor, code, st_sensor, t, record=None):
+    """Channel sensitivity in mV/K of one sensor at t: its 0.5 K tone scaled by its
+    sensor-only ST on Vtone_i, its line's aggressor switching in phase. Tone."""
+    # the tone is ST x dT: negative ST, so SENSE falls as the tile heats and its
+    # aggressor rises
+    amplitude = TONE_K * st_sensor
+    set_code(session, code, 1)
+    set_sensor(session, sensor)
+    die_temperature(session, t)
+    result = lock_in(session, run, f"vtone{sensor}", 0.0, amplitude,
+                     aggressor=f"vagg{sensor}", record=record)
+    print(f"sensor {sensor} tone at {t:g} C scaled by its sensor-only ST: "
+          f"{1000 * abs(amplitude):.4f} mV = {TONE_K} K x {1000 * abs(st_sensor):.4f} mV/K, "
+          f"on Vtone{sensor}; Vagg{sensor} 0 to {supply():g} V in phase, "
+          "through the line's 0.04 fF")
+    stamp(f"sensor {sensor} tone")
+    return result
+
+
+def sens_mv_per_k(tone):
+    return 1000 * tone.amplitude / TONE_K
+
+
+# BENCHES
+
+def transistor_trim(session, run, t_op, readings, k, table, slopes=None):
+    """The production trim of every sensor, then each sensor's tone at t_op; slopes are
+    sensor_slopes at t_op when already read.
+
+    Returns (figures, {sensor: sensitivity in mV/K}).
+    """
+    codes = trim_all(readings, t_op, k, table)
+    slopes = slopes or sensor_slopes(session, t_op)
+    figures, sens, window = {}, {}, {}
+    for sensor in SENSORS:
+        result, slope = codes[sensor], slopes[sensor]
+        tone = sensor_tone(session, run, sensor, result.code, slope.st_sensor, t_op,
+                           record="tone.csv" if sensor == 0 else None)
+        sens[sensor] = sens_mv_per_k(tone)
+        window[sensor] = tone.window_error
+        figures.update({
+            f"code{sensor}": result.code,
+            f"chord{sensor}_mv_per_k": -1000 * result.chord_v_per_k,
+            f"local{sensor}_mv_per_k": -1000 * result.local_v_per_k,
+            f"st_sensor{sensor}_mv_per_k": -1000 * slope.st_sensor,
+            f"st_whole{sensor}_mv_per_k": -1000 * slope.st_whole,
+            f"r_sense{sensor}_mohm": slope.r_sense / 1e6,
+            f"predicted{sensor}_mv_per_k": result.predicted_mv_per_k,
+            f"window{sensor}_err_pct": 100 * tone.window_error,
+            f"sens{sensor}_mv_per_k": sens[sensor],
+        })
+    worst, _ = worst_sensor({sensor: sens[sensor] / trim.TARGET_MV_PER_K - 1 for sensor in SENSORS})
+    _, window_worst = worst_sensor(window)
+    figures.update({
+        "tone_k": TONE_K,
+        "tone_settle_ms": 1000 * SETTLE_S,
+        "tone_cycles": tone.cycles,
+        "window_err_pct": 100 * window_worst,
+        "worst_sensor": worst,
+        "sens_mv_per_k": sens[worst],
+    })
+    return figures, sens
+
+
+def band_trim(session, run, t_op, readings, k, table):
+    """One code per sensor held over the 0..70 C band, each sensor's tone at both edges."""
+    # a refused sensor fails here as in the trim
+    trim_all(readings, t_op, k, table)
+    picks = {}
+    for sensor in SENSORS:
+        v1, v2 = (trim.sense_reading(r.v_out, r.v_refo) for r in readings[sensor])
+        (_, code, predicted), = trim.band_codes(trim.T1_C, v1, trim.T2_C, v2, k, table)
+        picks[sensor] = (code, predicted)
+    figures = {}
+    errors = {sensor: [] for sensor in SENSORS}
+    window = {sensor: [] for sensor in SENSORS}
+    for edge in (trim.T1_C, trim.T2_C):
+        slopes = sensor_slopes(session, edge)
+        for sensor in SENSORS:
+            tone = sensor_tone(session, run, sensor, picks[sensor][0],
+                               slopes[sensor].st_sensor, edge)
+            sens = sens_mv_per_k(tone)
+            figures[f"sens{sensor}_{edge:g}c_mv_per_k"] = sens
+            errors[sensor].append(sens / trim.TARGET_MV_PER_K - 1)
+            window[sensor].append(tone.window_error)
+    band = {sensor: max(errors[sensor], key=abs) for sensor in SENSORS}
+    _, window_worst = worst_sensor({sensor: max(window[sensor], key=abs) for sensor in SENSORS})
+    figures["window_err_pct"] = 100 * window_worst
+    for sensor in SENSORS:
+        figures[f"band_code{sensor}"] = picks[sensor][0]
+        figures[f"band_predicted{sensor}_pct"] = 100 * picks[sensor][1]
+        figures[f"band{sensor}_pct"] = 100 * abs(band[sensor])
+    worst, error = worst_sensor(band)
+    figures["band_worst_sensor"] = worst
+    figures["band_worst_pct"] = 100 * abs(error)
+    return figures
+
+
 def report(figures):
     for name, value in figures.items():
         if not math.isfinite(value):
-            raise SystemExit(f"trim bench: {name} is not finite")
+            raise TrimBenchError(f"{name} is not finite")
         print(f"{name} = {value:.6g}")
 
 
@@ -151,60 +391,28 @@ def main(band=False):
     netlist = environment("SIGNOFF_NETLIST")
     run = Path(environment("SIGNOFF_DIR"))
     t_op = float(environment("SIGNOFF_TEMP"))
-    environment("SIGNOFF_VDD")
+    supply()
 
     table = trim.load_table(TABLE)
     k = tomllib.loads(CURVATURE.read_text())["k_v_per_k2"]
     session = start(run, header, netlist)
-    session.command(f"option temp={t_op}")
+    die_temperature(session, t_op)
     session.command("op")
-    bpo_vcm_mv = 1000 * (session.value("v(xchott.xchannel.bpo)") - session.value("v(vcm)"))
-    v1, v2 = tester_reads(session)
-    figures = {"bpo_vcm_mv": bpo_vcm_mv, "v1_mv": 1000 * v1, "v2_mv": 1000 * v2}
-
+    bpo = session.value("v(xchott.xchannel.bpo)")
+    figures = {"bpo_vcm_mv": 1000 * (bpo - session.value("v(vcm)"))}
+    readings = tester_reads(session)
+    figures.update(reading_figures(readings))
     if band:
-        # one code held over the whole 0..70 C band, checked at both edges
-        (edges, code, predicted_worst), = trim.band_codes(trim.T1_C, v1, trim.T2_C, v2, k, table)
-        worst = 0.0
-        for edge in edges:
-            st_sensor, _, _ = sensor_st(session, edge)
-            sens, _ = tone(session, run, code, st_sensor, edge)
-            figures[f"sens_{edge:g}c_mv_per_k"] = sens
-            worst = max(worst, abs(sens / trim.TARGET_MV_PER_K - 1))
-        figures["code"] = code
-        figures["band_predicted_pct"] = 100 * predicted_worst
-        figures["band_worst_pct"] = 100 * worst
-        session.close()
-        report(figures)
-        return
-
-    figures.update(transistor_trim(session, run, t_op, v1, v2, k, table))
+        figures.update(band_trim(session, run, t_op, readings, k, table))
+    else:
+        figures.update(transistor_trim(session, run, t_op, readings, k, table)[0])
     session.close()
     report(figures)
-
-
-def transistor_trim(session, run, t_op, v1, v2, k, table):
-    """The production trim from the tester's reads, then the tone at t_op: figures."""
-    result = trim.trim(trim.T1_C, v1, trim.T2_C, v2, t_op, k, table)
-    st_sensor, st_whole, r_sense = sensor_st(session, t_op)
-    sens, cycles = tone(session, run, result.code, st_sensor, t_op, record="tone.csv")
-    return {
-        "chord_mv_per_k": -1000 * result.chord_v_per_k,
-        "local_mv_per_k": -1000 * result.local_v_per_k,
-        "st_whole_mv_per_k": -1000 * st_whole,
-        "st_sensor_mv_per_k": -1000 * st_sensor,
-        "r_sense_mohm": r_sense / 1e6,
-        "code": result.code,
-        "predicted_mv_per_k": result.predicted_mv_per_k,
-        "tone_k": TONE_K,
-        "tone_cycles": cycles,
-        "sens_mv_per_k": sens,
-    }
 
 
 if __name__ == "__main__":
     try:
         main(band="--band" in sys.argv[1:])
-    except (SpiceError, trim.TrimError, lockin.LockinError) as error:
+    except (SpiceError, trim.TrimError, lockin.LockinError, TrimBenchError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -35,15 +35,39 @@ def test_model_mc_worst_either_side(tmp_path):
     for sample, sens in ((1, 80.2), (2, 79.1)):
         folder = tmp_path / f"tt_sample_{sample}"
         folder.mkdir()
-        (folder / "command.log").write_text(f"sens_model_mv_per_k = {sens}\ncode_model = 31\n")
+        (folder / "command.log").write_text(
+            f"model_worst_sensor = 1\ncode_model1 = 31\nsens_model_mv_per_k = {sens}\n")
     assert model_mc.main(tmp_path, 2, tmp_path / "a.csv", tmp_path / "a.txt") == 0
     assert "worst draw: sample 2, 79.1000" in (tmp_path / "a.txt").read_text()
+
+
+def test_model_mc_takes_the_worst_sensors_code(tmp_path):
+    # sensor 3 is the worst of the draw: its code 27, not sensor 0's 31
+    folder = tmp_path / "tt_sample_1"
+    folder.mkdir()
+    (folder / "command.log").write_text(
+        "code_model0 = 31\ncode_model3 = 27\nmodel_worst_sensor = 3\nsens_model_mv_per_k = 80.6\n")
+    assert model_mc.main(tmp_path, 1, tmp_path / "a.csv", tmp_path / "a.txt") == 0
+    assert (tmp_path / "a.csv").read_text().splitlines()[1] == "1,80.60000,27,ok"
+
+
+@pytest.mark.parametrize("log", [
+    "code_model0 = 31\nsens_model_mv_per_k = 80.6\n",                            # no worst sensor
+    "model_worst_sensor = 2\ncode_model0 = 31\nsens_model_mv_per_k = 80.6\n",   # its code missing
+])
+def test_model_mc_draw_without_the_worst_sensors_code_fails(tmp_path, log):
+    folder = tmp_path / "tt_sample_1"
+    folder.mkdir()
+    (folder / "command.log").write_text(log)
+    assert model_mc.main(tmp_path, 1, tmp_path / "a.csv", tmp_path / "a.txt") == 1
+    assert "model_worst_sensor or its code_model" in (tmp_path / "a.csv").read_text()
 
 
 def test_model_mc_garbled_figure_fails(tmp_path):
     folder = tmp_path / "tt_sample_1"
     folder.mkdir()
-    (folder / "command.log").write_text("sens_model_mv_per_k = 80.1x\ncode_model = 31\n")
+    (folder / "command.log").write_text(
+        "sens_model_mv_per_k = 80.1x\nmodel_worst_sensor = 0\ncode_model0 = 31\n")
     assert model_mc.main(tmp_path, 1, tmp_path / "a.csv", tmp_path / "a.txt") == 1
     assert "unreadable figure line" in (tmp_path / "a.csv").read_text()
 

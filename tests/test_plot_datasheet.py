@@ -135,9 +135,9 @@ def test_unknown_plot_exits():
 
 
 def tone_run(folder, log):
-    # 14 ms of a 40 mV tone at 1 kHz on 0.9 V, 5 us steps as the trim bench writes it
+    # 5 ms of a 40 mV tone at 1 kHz on 0.9 V, 5 us steps as the trim bench writes it
     folder.mkdir()
-    t = np.arange(2801) * 5e-6
+    t = np.arange(1001) * 5e-6
     v = 0.9 + 0.04 * np.sin(2 * np.pi * 1e3 * t)
     lines = ["time_s,out_v"] + [f"{a:.9e},{b:.9e}" for a, b in zip(t, v)]
     (folder / "tone.csv").write_text("\n".join(lines) + "\n")
@@ -147,11 +147,12 @@ def tone_run(folder, log):
 
 def test_tone_plot_drawn_and_figures_required(tmp_path):
     from tools import plot_tone
-    run = tone_run(tmp_path / "run", "code = 31\nsens_mv_per_k = 80\n")
+    run = tone_run(tmp_path / "run", "code0 = 31\nsens0_mv_per_k = 80\n")
     plot_tone.main(run, tmp_path / "tone.png")
     assert (tmp_path / "tone.png").stat().st_size > 5000
-    run = tone_run(tmp_path / "bare", "code = 31\n")
+    # the worst sensor's figure does not stand in for sensor 0's
+    run = tone_run(tmp_path / "bare", "code0 = 31\nsens_mv_per_k = 80\n")
     with pytest.raises(SystemExit) as stop:
         plot_tone.main(run, tmp_path / "bare.png")
-    assert "sens_mv_per_k" in str(stop.value.code)
+    assert "sens0_mv_per_k" in str(stop.value.code)
     assert not (tmp_path / "bare.png").exists()

@@ -5,8 +5,9 @@ noiseless. Here a seeded trrandom source in series with the temperature input ca
 white Gaussian noise whose density equals the model's .noise density at 1 kHz, referred
 to the temperature input: sigma = density / sqrt(2 TS) for samples held TS apart.
 The noise's breakpoints set the time: a 10 s record took 80 to 110 s at tt. The
-0.5 K tone at 1 kHz runs at the trimmed code; each record is cut into windows of 0.1, 1
-and 10 s, each demodulated by chott/lockin.py, against the same model's noiseless tone.
+0.5 K tone at 1 kHz runs on sensor 0 at its trimmed code; each record is cut into
+windows of 0.1, 1 and 10 s, each demodulated by chott/lockin.py, against the same
+model's noiseless tone.
 
 For each corner the model comes from `signoff sim signoff/chott.toml model_mc` (block
 runs of the transistors at that corner, no mismatch), run into build/lockin_long/CORNER.
@@ -36,17 +37,20 @@ HOLD_S = 20e-6         # trrandom's hold: each new sample is a breakpoint, so no
 TONE_K = 0.5
 TONE_HZ = 1000.0
 
-DECK = """* lockin_long -- the model's 0.5 K tone at 1 kHz with seeded noise at the temperature input
+DECK = """* lockin_long -- the model's 0.5 K tone at 1 kHz on sensor 0, seeded noise on its temperature
 .include {card}
 Vdd    vdd 0 dc {vdd}
-Vtemp  temp tnoise dc {t_op} sin({t_op} {tone_k} {tone_hz})
+Vvcm   vcm 0 dc 0.5
+Vtemp0 temp0 tnoise dc {t_op} sin({t_op} {tone_k} {tone_hz})
 Vnoise tnoise 0 dc 0 trrandom(2 {hold} 0 {sigma} 0)
-Vtile  sens_ref 0 dc 0
-Vtone  sens_s sens_ref dc 0 ac 1
+Vtemp  temp 0 dc {t_op}
+Vtone  sens_s0 0 dc 0 ac 1
 {pins}
-Nchott vdd 0 temp sens_s sens_ref d5 d4 d3 d2 d1 d0 sel sense bpo out chott_m
+Nchott vdd 0 iref vcm temp0 temp temp temp sens_s0 0 0 0 sense0 sense1 sense2 sense3 0 0 0 0
++      d5 d4 d3 d2 d1 d0 sel 0 0 0 0 out refo bpo chott_m
 Rload  out 0 10meg
 Cload  out 0 10p
+Rmeter refo 0 10g
 .end
 """
 
@@ -64,7 +68,7 @@ def build_model(corner):
     run = out / "spec" / "model_mc" / corner
     log = run / "command.log"
     figures = runlog.figures(log.read_text(), log) if log.exists() else {}
-    if result.returncode != 0 or "code_model" not in figures:
+    if result.returncode != 0 or "code_model0" not in figures:
         raise RuntimeError(f"the model bench failed at {corner}: {' '.join(command)}\n"
                            f"{result.stdout[-2000:]}{result.stderr[-2000:]}")
     return run, figures
@@ -123,8 +127,8 @@ def main(csv_path, txt_path):
             run, figures = build_model(corner)
             params = card_values(run / "chott_model.inc")
             vdd, t_op = float(corners[corner]["vdd"]), float(corners[corner]["temp"])
-            code = int(figures["code_model"])
-            st_op = params["st"] + 2 * params["k"] * (t_op - params["t0"])
+            code = int(figures["code_model0"])
+            st_op = params["st_0"] + 2 * params["k_0"] * (t_op - params["t0"])
             session = Session(run / "lockin_long.log")
             session.command(f"osdi {run / 'chott.osdi'}")
             # the model's .noise density at 1 kHz, referred to the temperature input

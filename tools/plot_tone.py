@@ -24,7 +24,8 @@ def main(run, png):
         figures = runlog.figures((run / "command.log").read_text(), run / "command.log")
     except runlog.RunLogError as error:
         sys.exit(f"plot_tone: {error}")
-    for name in ("code", "sens_mv_per_k"):
+    # tone.csv is sensor 0's record
+    for name in ("code0", "sens0_mv_per_k"):
         if name not in figures:
             sys.exit(f"plot_tone: {run / 'command.log'} holds no figure {name}")
     time_s, out_v = data[:, 0], data[:, 1]
@@ -43,9 +44,9 @@ def main(run, png):
     peak = 1e3 * np.abs(out_v - fit.dc).max()
     plt.ylim(-1.2 * peak, 1.8 * peak)
     plt.legend(fontsize=7, loc="upper center", ncol=3)
-    plt.title(f"{TONE_K} K tone at 1 kHz, tt, code {int(figures['code'])}: "
-              f"{figures['sens_mv_per_k']:.3f} mV/K: signoff sim trim --corner tt\n"
-              "(sensor, mirror, array extracted; band-pass, buffer schematic; drivers on extracted kit cells)", fontsize=8)
+    plt.title(f"{TONE_K} K tone at 1 kHz on sensor 0, tt, code {int(figures['code0'])}: "
+              f"{figures['sens0_mv_per_k']:.3f} mV/K: signoff sim trim --corner tt\n"
+              "(sensor, mirror, array extracted; band-pass, buffer, mux schematic; drivers on extracted kit cells)", fontsize=8)
     plt.grid(alpha=0.3)
     plt.tight_layout()
     Path(png).parent.mkdir(parents=True, exist_ok=True)
