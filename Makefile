@@ -66,7 +66,7 @@ ctrl:
 	$(PYTHON) tools/gen_ctrl.py
 
 # DATASHEET PLOTS
-# st, gain, noise and trim once each at tt, one at a time, drawn into doc/plots/ with the
+# st, gain, noise, trim, change and wakeup once each at tt, drawn into doc/plots/ with the
 # layouts; the histogram reads runs/model_mc.csv (make model-mc) and fails when it is missing
 PLOTS_RUN = build/signoff/chott.sim.$(1)/spec/$(1)/tt
 
@@ -79,14 +79,17 @@ plots: layout plots-layout
 	$(VENV_PYTHON) tools/plot_datasheet.py noise $(call PLOTS_RUN,noise) doc/plots/noise_tt.png
 	signoff sim signoff/chott.toml trim --corner tt --samples 0
 	$(VENV_PYTHON) tools/plot_tone.py $(TRIM_RUN) doc/plots/tone_tt.png
+	signoff sim signoff/chott.toml change --corner tt --samples 0
+	signoff sim signoff/chott.toml wakeup --corner tt --samples 0
+	$(VENV_PYTHON) tools/plot_modes.py $(call PLOTS_RUN,change) $(call PLOTS_RUN,wakeup) doc/plots/modes_tt.png
 	$(VENV_PYTHON) tools/plot_datasheet.py mc runs/model_mc.csv doc/plots/model_mc_sens.png
 
 # LONGER RUNS, RECORDED IN runs/
-# each block's shortest bench once at the six crossings of signoff/crossings.toml; a
-# bench that fails is recorded too
+# each block's shortest bench, and each mode bench, once at the six crossings of
+# signoff/crossings.toml; a bench that fails is recorded too
 crossings: layout
 	@mkdir -p runs && rm -f runs/crossings_status.txt
-	@for bench in gain st headroom pm_ota pm_buf; do \
+	@for bench in gain st headroom pm_ota pm_buf change wakeup pd_current crosstalk rst_leak; do \
 		echo "signoff sim signoff/crossings.toml $$bench"; \
 		if signoff sim signoff/crossings.toml $$bench > runs/crossings_$$bench.txt 2>&1; \
 		then echo "$$bench: ran" >> runs/crossings_status.txt; \

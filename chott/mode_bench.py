@@ -34,6 +34,7 @@ AGG_EDGE_S = 5e-9      # the aggressor's rise and fall
 START_S = 2e-3         # the change (or PD's fall) on a tone zero crossing, two cycles in
 HOLD_S = 1e-3          # RST held by the tester: RST falls on a zero crossing too
 RECORD_S = 150e-3      # after RST falls: BPO's rest is the end of the record
+WAVEFORM_S = 20e-3     # after RST falls, written for the datasheet plot
 BAND_V = 20e-3
 TOLERANCE = 0.01
 REST_CYCLES = 10
@@ -214,6 +215,13 @@ def settling(record, run):
         output.write("cycle_start_ms,bpo_average_mv,out_amplitude_mv\n")
         output.writelines(f"{1e3 * (b.start - release):.3f},{1e3 * b.average:.4f},"
                           f"{1e3 * o.amplitude:.5f}\n" for b, o in zip(bpo, out))
+    # waveforms for the datasheet plot: from the start to 20 ms after RST falls, every
+    # fourth point
+    shown = np.flatnonzero(t <= release + WAVEFORM_S)[::4]
+    with open(run / "waveform.csv", "w") as output:
+        output.write("time_after_release_ms,bpo_mv,out_mv\n")
+        output.writelines(f"{1e3 * (t[i] - release):.4f},{1e3 * record[BPO][i]:.4f},"
+                          f"{1e3 * record['v(out)'][i]:.4f}\n" for i in shown)
     return {
         "release_ms": 1e3 * release,
         "rest_vcm_mv": 1e3 * (rest - float(np.mean(record["v(vcm)"][t >= bpo[-REST_CYCLES].start]))),

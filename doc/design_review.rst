@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before the first circuit (F1 to F14), the first circuit was
-reviewed against the specification and the plan for the drawn core (R1 to R8), and the
-plan was read a second time against the specification (S1 to S3). No limit was eased.
+reviewed against the specification and the plan for the drawn core (R1 to R8), the plan
+was read a second time against the specification (S1 to S3), and release 1 was reviewed
+with the plan for four sensors, reset and power-down (R9 to R15). No limit was eased.
 Each case has the run or test that covers it. "chott" is ``signoff run
 signoff/chott.toml``, in which the sensor, the mirror and the array are simulated from
 their extracted layouts and the band-pass, the buffer and the drivers from their
@@ -156,3 +157,62 @@ their own runs (``signoff/chott_sense.toml``, ``chott_mirror.toml``,
      - The trim reads V(OUT) - V(SENS_REF); the trim bench raises the tile ground 1 mV
        at 70 C only
      - chott rows sens_*, band; ``tests/test_trim.py`` ground-offset case
+   * - R9 the Kelvin reading is lost with remote sensors: a 1 mV tile-ground step is
+       1.06% of ST, and an open SENS_REF line reads the tone low while the SENSE-only
+       reading stays in its window
+     - major
+     - Port REFO (the mux's SENS_REF bus); the trim reads V(OUT) - V(REFO) of each sensor
+       and returns one code per sensor (``chott.trim.trim_sensors``); a 0.6 nA pull-up on
+       the bus while SEL = 0 takes an open Kelvin line to VDD; the trim refuses an open
+       SENSE, a shorted SENSE or an open SENS_REF line and an ST outside 1.0 to 2.0 mV/K,
+       naming the sensor, and still trims the others
+     - chott rows sens_tt, sens_corners, sens_trimmed (every tile ground 1 mV up at
+       70 C); row pullup; ``tests/test_trim.py`` four-sensor and broken-line cases
+   * - R10 line coupling rule ten times too loose: a net switching with the tone couples
+       10 to 13 mK/fF through the sensor's impedance, and such nets add
+     - major
+     - Rule: the sum of coupling from nets switching with the tone, along the sensor and
+       its line, at most 0.04 fF; shielded line; every bench's line model carries 0.04 fF
+       from an aggressor, a full-swing square wave in phase with the tone in the trim,
+       change and wake-up benches. At ff_hot the rule gives 0.51 mK, 0.102% of a 0.5 K
+       tone, over the stretch row's 0.5 mK, listed pending
+     - chott rows sens_* (aggressor on), crosstalk; stretch row line_coupling (mK per fF
+       at every corner); ``signoff/pending`` line-coupling-stretch
+   * - R11 reset closes a loop around the OTA
+     - major
+     - RST pins VN, VP, the stacks' middle nodes and BPO to VCM and closes no loop; VN, VP
+       and the middle nodes by lvt PMOS in a well on VCM, BPO by an nfet freed 2 to 3 ns
+       after them; off, the VN and VP switches leak under 0.2% of a stack's g Vt. With
+       mismatch the OTA's offset is stored at release (about 81 Vos at BPO), and a release
+       on a tone peak steps BPO by the tone's amplitude; both listed pending
+     - chott rows change_settle, change_tone, change_step, wakeup_tone, wakeup_settle,
+       reset_leak; pm_ota with the switches off; fault reset_well_on_vdd;
+       ``signoff/pending`` change-offset-mismatch, change-release-phase
+   * - R12 switches on the pseudo-resistor bias leak into a 0.1 nA loop
+     - major
+     - One switch on those nodes, the vg park, an nfet at L = 4 um leaking 0.07 pA at
+       ff_hot; PD takes VBP to VDD, which stops the bias chain at nd; vg is parked at
+       VCM, not at VDD: with the middle nodes pinned it would take 4.5 ms to come back
+       from VDD (design notes); OUT to VSS by an nfet; the pull-up stops with the bias
+     - chott rows bias_switch_leak, f_low, f_low_rise (gain, every corner), pd_current,
+       wakeup_tone
+   * - R13 CI runs past 30 minutes with four sensors
+     - major
+     - One session per corner and sample trims all four sensors (one IREF +-1% pair and
+       one sweep give every sensor's slopes); tone records of 1 ms and 4 cycles, whose
+       printed window error stays under 0.02%; the new faults rerun a few-second bench and
+       the logic bench
+     - ``.ci/run`` time in the README; trim prints window_err_pct
+   * - R14 the lock-in's drift term leaks harmonics: a 2nd harmonic five times larger
+       read 1.8% low over 9 cycles
+     - major
+     - The fit carries the 2nd and 3rd harmonics beside the drift
+     - ``tests/test_lockin.py`` harmonic cases (within 0.01%)
+   * - R15 low-corner peaking of 1.8 dB near 18 Hz not analysed
+     - minor
+     - Cause found: the stacks' middle nodes (55 fF of well against C2's 32 fF) make the
+       feedback element an R-C-R T network; the replica loop has 73.6 to 75.5 deg of margin
+       at 7.5 to 8.5 kHz, and holding vg leaves the peak unchanged. Left as is: wells on
+       VCM remove it but raise fL 16 to 44% above release 1
+     - design notes "Low-corner peaking (R15)"; chott rows wakeup_tone, wakeup_settle
+

@@ -165,15 +165,15 @@ diffusion and the poly contacts moved 0.36 um from it (`signoff run
 signoff/chott_mirror.toml`).
 
 ## Mirror drift with mismatch (open)
-The drawn mirror drifts 0.03 ppm/K at every corner without mismatch, but over 20
-samples at tt the drift spreads with sigma 32 ppm/K (-79 to +46 ppm/K; ratio sigma 2.1%),
-against the plan's 15 ppm/K at 3 sigma (`signoff sim signoff/chott_mirror.toml
-mirror_drift --corner tt --samples 20`). The output is one W = 0.42, L = 20 um unit
-(8.4 um2) in moderate inversion, whose current error scales about as 1/T. In the
-sensor's voltage it is n Vt times the drift, about 0.08% of ST per sigma, which the
-sens_trimmed row carries over its samples. A threefold cut needs nine times the output
-area; series stacks of units drifted 160 ppm/K systematic before. Listed in
-`signoff/pending`.
+The drawn mirror drifts 0.03 ppm/K at every corner without mismatch, but with mismatch
+each output's drift spreads: over 20 samples at tt, with four outputs, the sigma is 18 to
+39 ppm/K per output and the worst of the four reaches 83 ppm/K (`signoff sim
+signoff/chott_mirror.toml mirror_drift --corner tt --samples 20`), against the plan's
+15 ppm/K at 3 sigma. Each output is one W = 0.42, L = 20 um unit (8.4 um2) in moderate
+inversion, whose current error scales about as 1/T. In the sensor's voltage it is n Vt
+times the drift, about 0.08% of ST per sigma, which the sens_trimmed row carries over its
+samples. A threefold cut needs nine times the output area; series stacks of units drifted
+160 ppm/K systematic before. Listed in `signoff/pending`.
 
 ## Array: via2 beside the top plate and wide met2
 Cause: Magic reads via2 0.04 um larger than drawn, so a via2 0.1 um from the capm plate
@@ -330,3 +330,172 @@ cells replaced them; five readers of bench logs also each parsed "name = number"
 in their own way.
 Fix: the titles name the drivers as extracted kit cells and the plots were redrawn by
 `make plots`; the logs are read by one parser, `chott/runlog.py`, with its own tests.
+
+# Release 2: four sensors on one read-out
+
+## Mirror with four outputs
+No design failure. The mirror is 54 unit columns with the four outputs interleaved in the
+centre, each between two input units, mirror-symmetric about the centre (xi x23, xo0 xi
+xo1 xi xi xo2 xi xo3, xi x23), so every output has the same neighbours and the outputs'
+mean sits on the inputs' centroid; 43.3 x 45.1 um. Every row of `signoff run
+signoff/chott_mirror.toml` holds on the extracted cell: drift of the worst output
+0.016 to 0.030 ppm/K, spread between the outputs 0% without mismatch. With mismatch the
+spread is 1.0 to 8.6% over 20 samples at tt (sigma 1.9%; one output's sigma is 2.0%), at
+most 3 mV between two sensors' sense voltages, which the 30 mV sensor-change budget
+includes (`signoff sim signoff/chott_mirror.toml mirror_spread --corner tt --samples 20`).
+
+## Deck rerun by hand outside signoff
+Cause: a run deck copied from a signoff run folder and run with `ngspice -b` stopped at
+ss_cold with "Pclm is not positive" in the pfet_01v8 bin, and its control block printed
+leftovers as figures; signoff's own start-up file sets `ngbehavior=hsa`, which the kit's
+models need.
+Fix: a scratch folder gets a `.spiceinit` with `set ngbehavior=hsa`, `set num_threads=1`
+and `set ng_nomodcheck`.
+
+## Lock-in leaked harmonics through its drift term
+Cause: the demodulator fitted DC, a linear drift and the tone; over whole cycles the
+drift column is not orthogonal to the harmonics, so a 1 kHz tone with a 2 kHz harmonic
+five times larger read 1.75% low over 9 cycles and a third harmonic of a third read 0.08%
+low. The aggressor that switches with the tone, and the band-pass's own distortion, put
+such harmonics at OUT.
+Fix: the fit carries the 2nd and 3rd harmonics beside the drift (`chott/lockin.py`);
+both cases now read within 0.01% (`tests/test_lockin.py`). A record must have at least 8
+samples a cycle, so that the 3rd harmonic stays below Nyquist. Higher harmonics still
+leak: a full square wave reads 0.086% low over 9 cycles (0.17% before), which on the
+0.04 fF aggressor's share of the tone (0.1%) is under 1e-6.
+
+## Benches of four sensors
+Each bench instances the four sensor macros on their own tile grounds with their lines
+(`benches/tiles.inc`) and judges every sensor: it selects each in turn and prints the
+worst under the row's name, each sensor's figure beside it. The DC sweep of `st` now runs
+four times (about 3 minutes at tt on the schematic) and the 64-code sweep of `gain` four
+times (4 minutes at tt on the schematic); both are single jobs per corner and run beside
+the trim samples.
+
+
+## Power-down left the stacks' inner nodes to drift
+Cause: the first cut of power-down parked vg at VDD. The stacks' middle nodes f4 and g4,
+which carry their wells (about 55 fF each, mostly gate to bulk), followed vg up; their lvt
+units at VSG near 0 leaked towards VN and BPO, and on waking the middle nodes came back
+22 mV below VCM and emptied into VN over the stacks' own tens of ms: BPO's average drifted
+25 mV over 30 ms after RST fell (tt, code 63, after 10 ms and after 200 ms of power-down;
+scratch wake decks on the schematic). The power-down operating point also failed and fell
+back to a transient one.
+Fix: RST, held inside during power-down, pins f4 and g4 to VCM too (XRF, XRG: minimum lvt
+PMOS in a well on VCM; f4 moves 1.7 mV at release).
+
+## vg parked at VCM, not VDD
+Cause: with f4 and g4 pinned, vg drives the stacks' 0.33 pF of gate into fixed nodes. From
+VDD the replica loop's 0.1 nA brought vg down at 0.3 V/ms, 4.5 ms, past the 1 ms of RST;
+the middle nodes were freed before vg had settled and fell 50 mV as it went on (scratch
+wake deck at tt).
+Fix: power-down parks vg at VCM (XPG, nfet W = 0.42 L = 4 um, gate from a local inverter of
+PDB). vg rests at 0.31 V (ss_cold) to 0.68 V (ff_hot), so it has at most 0.19 V to travel
+and is within 1.2 mV of rest when RST falls at every corner. In power-down the stacks are
+pinned at both ends and in the middle, so they carry no current with vg at VCM either;
+the plan's "vg to VDD" was meant to stop them. The park's off leak into vg is 0.07 pA at
+ff_hot, its drain junction (`rst_leak`). The power-down operating point now converges.
+
+## BPO's reset switch too weak
+Cause: the first cut pinned BPO with an lvt PMOS (W = 10, L = 0.5 um) whose gate swings only
+0.5 V below its source at VCM: about 49 kOhm at ss_cold, so the open-loop OTA's 1.5 uA
+held BPO some 70 mV off VCM, and BPO returns there after release.
+Fix: an nfet, W = 2 L = 0.15 um, 1.2 kOhm at ss_cold (1.8 mV at 1.5 uA). BPO's leakage does
+not matter: the OTA drives it. Its gate is RSTB through three inverters at L = 1.5 um, so
+BPO opens 1.9 to 3.4 ns after VN, VP and the middle nodes (2.3 ns or more with a 1 ns edge
+on RSTB), where two inverters at L = 0.5 um gave 0.35 to 0.6 ns.
+
+## The step at release is the tone's rectified offset
+Observed, not a failure of a row. With the 0.5 K tone on (40 mV at BPO at the trimmed code)
+the pseudo-resistors rectify it, and BPO's average rests 11 to 14 mV below VCM, reached
+with a time constant of about 10 ms. RST pins BPO at VCM, so the first cycle after release
+sits that far from rest: the change and wake-up benches read steps of 12 to 15 mV of the
+20 mV allowed, and BPO stays inside the 20 mV band throughout. The benches take rest from
+the end of a 150 ms record with the tone on, never from an operating point.
+
+## RST released on a tone peak (open)
+RST pins VN while the tone runs, so the charge kept at release holds the tone's value at
+that instant. Released on a peak, BPO starts off by the tone's amplitude at BPO (40 mV),
+less the rectified offset on one peak and more on the other, and the offset decays with fL.
+With RST falling a quarter cycle into the tone (scratch change deck, schematic) the step is
+27.2, 26.9 and 28.6 mV at tt, ss_cold and ff_hot and BPO is within 20 mV after 13, 23 and
+7 ms; the other peak gives about 54 mV. The benches release RST on a rising zero crossing
+of the heating, and the datasheet's tester sequence asks for it (or for the tile to idle
+while RST is held). No circuit inside the 1 ms of RST removes it without closing a loop
+around the OTA. Listed in `signoff/pending`.
+
+## The OTA's offset is stored at release (open)
+RST pins VN = VP = VCM; after release the loop restores VN = VP + Vos, and the charge this
+takes at VN puts (C1 + C2)/C2 x Vos, about 81 Vos at code 63, on BPO, which decays with fL.
+The offset's sigma is 1.3 mV over 8 mismatch samples at tt (BPO - VCM at the operating
+point, scratch), so the step has a sigma of about 100 mV that the rows at the corners do
+not see: three samples at tt gave steps of 22 to 84 mV and BPO back within 20 mV after 2 to
+10 ms; at ss_cold (fL 3.7 Hz) it takes far longer. The tone itself is within 1% at once,
+since the lock-in takes out a slow drift. Removing the step needs an auto-zero, which
+closes a loop around the OTA (ruled out by the review at 5 to 10 MOhm), or a timed phase
+of higher stack conductance after release. Listed in `signoff/pending`.
+
+## Low-corner peaking (R15)
+Cause: not the pseudo-resistor bias loop. The replica loop (XMR, XMCG, node vg) has 46 to
+51 dB of loop gain and crosses over at 7.5 to 8.5 kHz with 73.6 to 75.5 deg of margin over
+the corners (scratch `bloop`: Tian's method with vg broken between XMCG's drain and the
+stacks' gates, schematic). Holding vg with 1 uF left V(BPO)/V(SENSE) unchanged (1.84 dB),
+and so did holding VP. The cause is each stack's middle node: its well carries about 55 fF
+against C2's 32 fF, so the feedback element is a resistor, a capacitor to ground and a
+resistor, and the low corner is second order with a zero. A fit of that T network gives
+1.8 dB near 18 Hz for 55 fF, and 100 fF added at f4 gave 3.64 dB in the run against 3.66 dB
+predicted (scratch `resp`, AC from the tone source to BPO at code 63, gmin 1e-15).
+Not changed: the bias loop has margin, and wells on VCM remove the peak (0.23 dB) but raise
+fL to 9.36, 4.84 and 16.07 Hz (tt, ss_cold, ff_hot), 16 to 44% above release 1, where no
+single rescaling of the stacks brings all three corners back within 10%. The reset pins the
+middle nodes, so their charge is fixed at every release.
+
+## fL with the reset and power-down switches
+From the tone source to BPO at code 63 (scratch `resp`, schematic, sensor 0): 6.81, 3.71
+and 14.58 Hz at tt, ss_cold and ff_hot; with the switches taken out 6.82, 3.71 and
+14.72 Hz. The switches move fL by -0.2, -0.15 and -0.9%. Against release 1's 6.49, 3.56
+and 13.84 Hz the channel sits 4.9, 4.1 and 5.4% higher with or without them: the lines and
+the mux's on-resistance in series with the sensor move the response's shape, not the
+stacks.
+
+## Line coupling at ff_hot over its stretch (open)
+The selected line's aggressor alone reads 12.72 mK/fF at ff_hot (r_sense 2.16 MOhm), 10.16
+at tt and 8.35 at ss_cold (`crosstalk`, schematic), against the stretch row's 12.5 mK/fF,
+the 0.04 fF rule's 0.5 mK: at ff_hot the rule's 0.04 fF gives 0.51 mK, 0.102% of a 0.5 K
+tone. It is the sensor's impedance, not the mux's. Listed in `signoff/pending`.
+
+## Trim bench time with four sensors
+Cause: the release-1 tone record (4 ms settling and 10 cycles, 14 ms at 5 us steps) costs
+about 0.75 s of simulation per ms at tt; four sensors in one session would spend 45 s in
+the tones alone, and sens_trimmed runs 60 sessions.
+Fix: 1 ms of settling and 4 cycles, 5 ms a tone. One 40 ms record per corner (sensor 0,
+code 31, tone and aggressor) set the choice: against the lock-in of its last 20 ms the
+1 ms + 4 cycle window reads +0.0045%, +0.0042% and +0.0015% at tt, ss_cold and ff_hot;
+the old window read -0.0058%, -0.0002% and -0.0167%. Windows started early and run longer
+read worse at ff_hot (+0.05% for 0.5 ms + 10 cycles): the low corner's start transient is
+not a straight line over 10 ms. The bench prints each window's error against its own last
+half (`window_err_pct`, at most 0.02% in magnitude at the corners). The +-1 K sweep of the
+sensor-only ST keeps its two end points. One trim of all four sensors takes 32.7 s at tt
+against 20.8 s for one sensor in release 1 (`signoff sim signoff/chott.toml trim --corner
+tt --samples 0 -j 1`).
+
+## Lock-in window lost a cycle at the settling time
+Cause: the grid point meant to fall on the settling time can sit a hair after it in
+floating point; `time >= settle` then dropped it and the window held 3 whole cycles
+instead of 4.
+Fix: the window starts a millionth of a cycle early; `tests/test_trim_bench.py` holds
+4-cycle records and a 3-cycle one that must fail.
+
+## Aggressor edges and the selected sensor's slope
+Observed, not failures. The line's 0.04 fF from a 0 to 1.8 V square wave with 5 ns edges,
+in phase with the heating, moves sensor 0's tone by -0.0067% at tt (code 31); 50 ns edges
+give the same within 0.0006% at half the simulation time, and the benches keep 5 ns. With
+sensor 0 selected, its whole-die slope at ff_hot is 0.04% above the unselected sensors'
+(the bus's leakage into the selected SENSE changes with temperature), but the sensor-only
+ST differs by 0.001%, so one set of slopes with SS = 0 serves every sensor's tone.
+
+## Broken lines on transistors
+A scratch trim at tt with sensor 1's SENSE line opened (1e15 Ohm in its first segment) and
+sensor 2's Kelvin line opened read V(OUT) - V(REFO) of 1.415 V on sensor 1 and V(REFO) of
+1.791 V on sensor 2; the trim refused both, naming them, and the bench failed. The window
+of `chott/trim.py` (0.15 to 0.65 V, REFO within 0.1 V of VSS) sits far from both.
