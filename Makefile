@@ -86,11 +86,15 @@ plots: layout plots-layout
 
 # LONGER RUNS, RECORDED IN runs/
 # each block's shortest bench, and each mode bench, once at the six crossings of
-# signoff/crossings.toml; a bench that fails is recorded too
+# signoff/crossings.toml; a bench that fails is recorded too (make crossings
+# CROSSING_BENCHES="gain st" reruns some and replaces their lines)
+CROSSING_BENCHES := gain st headroom pm_ota pm_buf change wakeup pd_current crosstalk rst_leak
 crossings: layout
-	@mkdir -p runs && rm -f runs/crossings_status.txt
-	@for bench in gain st headroom pm_ota pm_buf change wakeup pd_current crosstalk rst_leak; do \
+	@mkdir -p runs && touch runs/crossings_status.txt
+	@for bench in $(CROSSING_BENCHES); do \
 		echo "signoff sim signoff/crossings.toml $$bench"; \
+		grep -v "^$$bench:" runs/crossings_status.txt > runs/crossings_status.tmp || true; \
+		mv runs/crossings_status.tmp runs/crossings_status.txt; \
 		if signoff sim signoff/crossings.toml $$bench > runs/crossings_$$bench.txt 2>&1; \
 		then echo "$$bench: ran" >> runs/crossings_status.txt; \
 		else echo "$$bench: FAILED, see runs/crossings_$$bench.txt" >> runs/crossings_status.txt; fi; \

@@ -36,6 +36,9 @@ let supply = v(vdd)
 let corner_temp = v(temperature)
 let bpo_vcm_mv = 1000*(v(xchott.xchannel.bpo) - v(vcm))
 echo "bpo_vcm_mv = $&bpo_vcm_mv"
+* only what the analyses below read: the extracted cells bring some 10^4 vectors, and 260
+* AC plots of all of them took 7 GB
+save out xchott.xchannel.bpo xchott.xchannel.sense
 
 foreach s 0 1 2 3
   * SELECT SENSOR AND ITS TONE SOURCE

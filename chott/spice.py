@@ -7,6 +7,9 @@ LIBRARY_NAMES = ("ngspice", "libngspice.so", "libngspice.so.0")
 SEARCH = ("/usr/local/lib/libngspice.so", "/usr/lib/x86_64-linux-gnu/libngspice.so.0")
 
 
+ANALYSES = {"op", "dc", "ac", "tran", "noise", "pz", "tf", "sens", "disto"}
+
+
 class SpiceError(RuntimeError):
     pass
 
@@ -74,6 +77,13 @@ class Session:
         return 0
 
     def command(self, text):
+        # each analysis keeps every vector of the extracted netlist; the drivers read what
+        # they need at once, so the earlier plots are dropped first
+        if text.split(maxsplit=1)[0] in ANALYSES:
+            self._send("destroy all")
+        self._send(text)
+
+    def _send(self, text):
         self.log.write(f"> {text}\n")
         self.log.flush()
         before = len(self.errors)
