@@ -16,9 +16,9 @@ CASES = Path(__file__).parent / "cases"
 
 def test_figures_of_a_run_log():
     found = figures(CASES / "plot_run.log")
-    assert found["noise_code0_mk"] == 12.1764
-    assert found["noise_code63_mk"] == 8.5998
-    assert found["st_sensor_mv_per_k"] == 1.3469
+    assert found["noise0_code0_mk"] == 12.1764
+    assert found["noise0_code63_mk"] == 8.5998
+    assert found["st_sensor0_mv_per_k"] == 1.3469
     # "TEMP = 27.000000 and TNOM = ..." is no figure line
     assert "temp" not in found and "doing" not in found
 

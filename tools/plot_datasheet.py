@@ -28,7 +28,7 @@ TARGET_MV_PER_K = 80.0
 SENS_TOLERANCE = 0.015
 NOISE_BAND_HZ = (500.0, 2000.0)
 MC_COLUMNS = ["sample", "sens_mv_per_k", "code", "status"]
-CORE = "sensor, mirror, array extracted; band-pass, buffer schematic; drivers on extracted kit cells"
+CORE = "sensor, mirror, array extracted; mux, band-pass, buffer schematic; drivers on extracted kit cells"
 DPI = 100
 
 
@@ -136,7 +136,7 @@ def _save(fig, png):
 
 def _title(axis, what, bench=None):
     """What the plot shows, then the run: bench at tt and which cells are extracted."""
-    run = f"\nsignoff sim {bench} --corner tt; {CORE}" if bench else ""
+    run = f"\nsignoff sim {bench} --corner tt\n{CORE}" if bench else ""
     axis.set_title(what + run, fontsize=7.5)
 
 
@@ -212,8 +212,9 @@ def plot_noise(run, png):
     run = Path(run)
     log = run / "run.log"
     found = figures(log)
-    totals = {code: figure(found, f"noise_code{code}_mk", log) for code in (0, 63)}
-    st = figure(found, "st_sensor_mv_per_k", log)
+    # the density files are sensor 0's
+    totals = {code: figure(found, f"noise0_code{code}_mk", log) for code in (0, 63)}
+    st = figure(found, "st_sensor0_mv_per_k", log)
     fig, axis = plt.subplots(figsize=(6, 3.4))
     for code in (0, 63):
         data = columns(run / f"noise_code{code}.txt", ["density_mk"], min_rows=20)
@@ -227,7 +228,7 @@ def plot_noise(run, png):
     axis.set_yticks([0.2, 0.3, 0.5, 1, 2])
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3, which="both")
-    _title(axis, f"noise at OUT referred to the tone source, over the sensor ST {st:.4f} mV/K", "noise")
+    _title(axis, f"noise at OUT referred to sensor 0's tone source, over its ST {st:.4f} mV/K", "noise")
     _save(fig, png)
 
 

@@ -52,9 +52,9 @@ def main(change_run, wakeup_run, png):
         axis.plot(settling[cycles, 0] + 0.5, settling[cycles, 1], "k.-", markersize=3,
                   linewidth=0.8, label="BPO, one-cycle average")
         axis.set_ylabel("mV")
-        axis.set_title(f"{TITLES[bench]}: step {figures['step_mv']:.1f} mV, BPO settled "
-                       f"{figures['settle_ms']:g} ms, tone within 1% {figures['tone_ms']:g} ms "
-                       "after RST falls", fontsize=7)
+        axis.set_title(f"{TITLES[bench]}\nstep {figures['step_mv']:.1f} mV; after RST falls, BPO within "
+                       f"20 mV of rest at {figures['settle_ms']:g} ms, tone within 1% at "
+                       f"{figures['tone_ms']:g} ms", fontsize=7)
         axis.grid(alpha=0.3)
         axis.legend(fontsize=6, loc="lower right", ncol=3)
     axes[-1].set_xlabel("time after RST falls (ms)")
