@@ -1,85 +1,77 @@
 # CHOTT
 
 CHOTT is a SKY130 hard macro for on-die thermal test of an accelerator's compute
-tiles. A diode-connected nfet_01v8 in deep weak inversion, small enough for a tile's
-filler area, senses the 1 kHz temperature tone that the tester makes by toggling one
-tile. A pseudo-differential capacitive-feedback band-pass, trimmed by a 6-bit code on
-static pins, turns it into an 80 mV/K tone at OUT. With SEL = 0, OUT buffers the sense
-voltage for the production trim at two tester temperatures.
+tiles. In each of four tiles a diode-connected nfet_01v8 in deep weak inversion, its own
+small macro `chott_sense` in the tile's filler area, senses the 1 kHz temperature tone
+that the tester makes by toggling a tile. The read-out macro `chott` biases all four,
+selects one, and turns its tone into an 80 mV/K tone at OUT through a pseudo-differential
+capacitive-feedback band-pass, trimmed per sensor by a 6-bit code on static pins. With
+SEL = 0, OUT buffers the selected sensor's voltage and REFO its Kelvin line for the
+production trim at two tester temperatures. RST resets the band-pass after a change of
+sensor, code or power state; PD powers the macro down.
 
 ```
- IREF 1 uA --[chott_mirror 1:50]-- 20 nA --+-- SENSE -------------------------------+
-               | VBP to every tail         |                                       |
-                                     [chott_sense]  nfet diode, body = source      |
-                                           |                                       |
-                                        SENS_S    SENS_REF: Kelvin line from the   |
-                                                  sensor's local ground            |
-   [chott_array]  - side: SENSE/SENS_REF --C1(code)--+--VN--C2-- BPO               |
-                  + side: SENS_REF ------C1max-------+--VP--C2'- VCM               |
-                                                     |   |                         |
-                             [chott_bpf] lvt-input two-stage Miller OTA --> BPO    |
-                                         replica-biased pseudo-resistors           |
-   D5..D0, SEL --[chott_ctrl]-- switch drives   [chott_buf] SEL ? BPO : SENSE --> OUT
+ tile i (0..3): [chott_sense] SENSE_i --- 1 mm shielded line ---+
+                 nfet diode   SENS_REF_i: Kelvin line, shield --+-+
+ read-out chott:                                                | |
+   IREF 1 uA --[chott_mirror 50 : 1,1,1,1]-- 20 nA to every SENSE_i, always
+   SS1 SS0 --[chott_mux] (SENSE_i, SENS_REF_i) --> SENSE bus, REFO bus --> pin REFO
+   [chott_array]  - side: SENSE/REFO --C1(code)--+--VN--C2-- BPO
+                  + side: REFO -------C1max------+--VP--C2'- VCM
+   [chott_bpf] lvt-input two-stage Miller OTA, replica-biased pseudo-resistors;
+               RST pins VN, VP and BPO to VCM; PD stops every bias
+   [chott_buf] SEL ? BPO : SENSE --> OUT (OUT to VSS in PD)
+   D5..D0 SEL SS1 SS0 RST PD --[chott_ctrl]-- switch drives
 ```
 
-BPO = -(C1(code)/C2) x (V(SENSE) - V(SENS_REF)) at 1 kHz, with gains 40 to 80 in
-steps of at most 1.6%. The ports of the top cell `chott` are
-`VDD VSS IREF VCM SENS_S SENS_REF D5 D4 D3 D2 D1 D0 SEL OUT`.
+BPO = -(C1(code)/C2) x (V(SENSE) - V(REFO)) at 1 kHz for the selected sensor, with gains
+40 to 80 in steps of at most 1.6%. The ports of the read-out `chott` are
+`VDD VSS IREF VCM SENSE0..3 SENS_REF0..3 D5..D0 SEL SS1 SS0 RST PD OUT REFO`, those of the
+sensor `chott_sense` are `SENSE SENS_S`. The datasheet (`doc/datasheet.md`) gives the
+ports, the modes, the tester's sequence, the line rule and every figure with its run.
+
+**Tester's sequence.** Trim: SEL = 0; for each sensor SS = i, read V(OUT) - V(REFO) at
+0 C and 70 C; `chott/trim.py` returns a code per sensor and refuses, naming it, a sensor
+with an open or shorted line or an ST outside 1.0 to 2.0 mV/K. Tone: raise RST, set SS,
+that sensor's code on D5..D0 and SEL = 1 (PD = 0), hold RST 1 ms and release it on a
+rising zero crossing of the heating or with the tile idle, wait (the tone is within 1%
+at most 1 ms after RST falls at every corner), then lock in on OUT over whole cycles.
+REFO is read with a meter of at least 10 GOhm.
+
+**Line rule.** The sum of the coupling into a sensor and its line from every net that
+switches with the tone is at most 0.04 fF; the line is shielded on all sides by its
+SENS_REF_i, with a SENS_REF_i shield over the sensor; each line at most 1 mm.
 
 ## Results
 
 The sensor, the mirror and the array with its switches are drawn (`layout/chott_layout.py`)
 and every row of `signoff run signoff/chott.toml` simulates their extracted netlists
-(capacitance only); the band-pass and the buffer are simulated from their schematics with
-junction areas and estimated top-level wire loads; the switch drivers are the gate netlist
-of the stock OpenROAD flow (`rtl/chott_ctrl.sv`), its kit cells extracted from the kit's
-layout with capacitance. The datasheet (`doc/datasheet.md`) gives the same rows with the
-model's figures, the long lock-in records and the 200-draw run. "extracted" in
-the source column means that the drawn cells of the row are extracted. Corners: tt
-(1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high), ff_hot (ff, 1.98 V, 70 C,
-res and cap low). The run is `signoff run signoff/chott.toml` unless the run column names
-another configuration.
+(capacitance only) with four sensors, each on its own tile ground with its line model; the
+mux, the band-pass and the buffer are simulated from their schematics with junction
+areas and estimated top-level wire loads; the switch drivers are the gate netlist of the
+stock OpenROAD flow (`rtl/chott_ctrl.sv`), its kit cells extracted from the kit's layout
+with capacitance. Each bench judges every sensor and prints the worst under the row's
+name. "extracted" in the source column means that the drawn cells of the row are
+extracted. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high), ff_hot
+(ff, 1.98 V, 70 C, res and cap low). The run is `signoff run signoff/chott.toml` (⟨commit⟩)
+unless the run column names another configuration.
 
-| row | limit | value | corner | source | run |
-|---|---|---|---|---|---|
-| st_min, \|ST\| | at least 1.0 mV/K | 1.3458 mV/K | ss_cold (worst) | extracted | `st` |
-| nonlin | at most 1% of span (stretch 0.5%) | 0.024% | ff_hot (worst) | extracted | `st` |
-| sens_tt | 80 mV/K within 1.5% | 80.15 mV/K | tt | extracted | `trim` |
-| sens_corners | 80 mV/K within 1.5% | 80.00 to 80.23 mV/K | every corner | extracted | `trim` |
-| sens_trimmed | 80 mV/K within 1.5% | 79.67 to 80.50 mV/K (worst +0.63%, ss_cold sample 18) | 20 samples at each corner | extracted | `trim` |
-| noise | at most 50 mK (stretch 25 mK) | 14.0 mK | ff_hot (worst) | extracted | `noise` |
-| pm_ota | at least 55 deg | 90.2 deg | ff_hot (worst) | extracted | `pm_ota` |
-| pm_buf | at least 55 deg | 66.5 deg | ff_hot (worst) | extracted | `pm_buf` |
-| power | at most 30 uW | 11.5 uW | tt | extracted | `power` |
-| gain_low | at most 40 | 39.927 | ss_cold (worst) | extracted | `gain` |
-| gain_high | at least 80 | 80.141 | ff_hot (worst) | extracted | `gain` |
-| gain_step | at most 1.6% | 1.5911% | ff_hot (worst) | extracted | `gain` |
-| sense_pole | at least 10 kHz | 14.2 kHz | ss_cold (worst) | extracted | `gain` |
-| model_agree | at most 2% (goal 0.5%) | 0.048% | ss_cold (worst) | model against extracted | `model` |
-| logic_bench | 0 failures | 0 of 2016 checks, RTL and gate netlist | one run | Icarus | `logic` |
-| flow_setup, flow_hold | at least 0 ns | 5.427 ns, 4.156 ns | slow, fast | routed by the stock flow | `flow` |
-| flow_route | 0 violations | 0 | one run | routed by the stock flow | `flow` |
-| headroom (own row) | at least 50 mV | 61.2 mV | ff_hot (worst) | extracted | `headroom` |
-| settle (own row) | at most 1 s | 18 ms | ff_hot (worst) | extracted | `settle` |
-| bounce (own row) | at most 7.5 mK | 2.1 mK | ff_hot (worst) | extracted | `bounce` |
-| gain_sigma (own row) | sigma/mean at most 0.15% | 0.102% | tt, 20 samples | extracted | `gain_spread` |
-| band (own row) | at most 1.5% | 0.38% | ff_hot (worst) | extracted | `band` |
-| model_sens (own row) | 78.8 to 81.2 mV/K | 79.974 to 80.192 mV/K | every corner | model | `model` |
-| sense_pole_cross (own row) | at least 10 kHz | 11.6 kHz | ff, 1.98 V, 70 C, res and cap high | extracted | `signoff run signoff/crossings.toml` |
-| gain_low_cross, gain_high_cross, step_cross (own rows) | 40, 80, 1.6% | 39.919, 80.135, 1.5911% | six crossings | extracted | `signoff run signoff/crossings.toml` |
-| sensor alone, \|ST\| at 20 nA | 1.2 to 1.4 mV/K | 1.3467 to 1.3481 mV/K | every corner | extracted | `signoff run signoff/chott_sense.toml` |
-| mirror alone, drift of the 1:50 ratio | at most 15 ppm/K | 0.016 to 0.030 ppm/K | every corner | extracted | `signoff run signoff/chott_mirror.toml` |
-| array alone, C1/C2 at codes 0 and 63, step | 40, 80, 1.6% | 39.983, 80.304, 1.5911% | every corner | extracted | `signoff run signoff/chott_array.toml` |
+⟨readme_rows⟩
 
-Drawn cells: chott_sense 18.9 x 12.1 um (229 um2), chott_mirror 41.2 x 45.1 um,
-chott_array with its switches 150.2 x 125.4 um; each passes DRC in KLayout's and
-Magic's decks and LVS in its own configuration. Pictures are in `doc/plots/`.
+Drawn cells: chott_sense 18.9 x 12.1 um (229 um2), chott_mirror 43.3 x 45.1 um (54 units,
+the four outputs interleaved in the centre), chott_array with its switches
+150.2 x 125.4 um; each passes DRC in KLayout's and Magic's decks and LVS in its own
+configuration. Pictures are in `doc/plots/`. The mux, the band-pass, the buffer, the
+drivers and the whole macro with its abstract are not drawn yet.
 
 Rows not yet met, and parts not built yet, are listed in `signoff/pending`, which CI
-prints; every row of the specification is met. Three figures of the plan (not of the
-specification) are missed and listed there: the mirror's drift spread with mismatch, the 12 kHz sense-pole target at the
-passive crossing (11.6 kHz) and the fixed VN-to-bit coupling of the array. The
-design notes (`doc/design-notes.md`) give each with its cause.
+prints; every row of the specification is met on the cells as built. Figures of the plan
+(not of the specification) that are missed are listed there too: the mirror's drift
+spread with mismatch, the 12 kHz sense-pole target at the passive crossing, the array's
+fixed VN-to-bit coupling; and release 2's open cases: the OTA's offset stored at RST's
+release with mismatch, a release on a tone peak, the line-coupling stretch at ff_hot and
+the whole macro's layout. The design notes (`doc/design-notes.md`) give each with its
+cause; `doc/design_review.rst` gives every review finding with the run that covers it.
 
 ## Set-up
 
@@ -88,11 +80,7 @@ make demo    # trim, 0.5 K tone and lock-in at tt; writes build/plots/tone_tt.pn
 make test    # pytest, the layouts, signoff/pending, signoff run on each configuration (CI)
 ```
 
-A whole `.ci/run` on a clean clone with an empty HOME took 25.6 minutes on 8 cores
-(commit 7bd6284): `signoff run` took 1288 s on chott (its rows 767 s, the five planted
-faults 520 s), 36 s on chott_array, 6 s on chott_mirror, 5 s on chott_sense and 170 s on
-crossings; every run ended SIGNOFF PASS. Most of chott's time is the 63 trims of
-sens_trimmed and the model bench at three corners.
+⟨ci_time⟩
 
 Other targets: `make layout` (writes `build/gds/` for the three drawn cells), `make gmid`
 (gm/ID tables from kit sweeps), `make array` (types out the capacitor array's schematic;
@@ -100,10 +88,11 @@ Other targets: `make layout` (writes `build/gds/` for the three drawn cells), `m
 `make tables` (trim gain table and curvature from the typical corner, drawn cells
 extracted), `make ctrl` (the stock OpenROAD flow of the switch drivers, then
 `rtl/chott_ctrl.gates.v` and `cells/chott_ctrl.spice` from its netlist, about 100 s),
-`make plots` (st, gain, noise and trim at tt, one at a time, and the datasheet's plots
-and layout pictures in `doc/plots/`; it stops when `runs/model_mc.csv` is missing),
-`make plots-layout` (the layout pictures alone), `make crossings` (each block's
-shortest bench at the six crossings, into `runs/`), `make trim-time` (one trim run at
+`make plots` (st, gain, noise, trim, change and wakeup at tt, one at a time, and the
+datasheet's plots and layout pictures in `doc/plots/`; it stops when `runs/model_mc.csv`
+is missing), `make plots-layout` (the layout pictures alone), `make crossings` (each block's
+shortest bench and each mode bench at the six crossings, into `runs/`;
+`CROSSING_BENCHES="gain"` reruns some), `make trim-time` (one trim run at
 tt, timed, into `runs/`), `make model-mc` (the Verilog-A model over 200 mismatch draws
 at tt, into `runs/model_mc.*`; `MC_JOBS=4` runs four at a time) and `make lockin-long`
 (long lock-in records of the model at each corner with seeded noise, into

@@ -499,3 +499,12 @@ A scratch trim at tt with sensor 1's SENSE line opened (1e15 Ohm in its first se
 sensor 2's Kelvin line opened read V(OUT) - V(REFO) of 1.415 V on sensor 1 and V(REFO) of
 1.791 V on sensor 2; the trim refused both, naming them, and the bench failed. The window
 of `chott/trim.py` (0.15 to 0.65 V, REFO within 0.1 V of VSS) sits far from both.
+
+## Gain bench out of memory at the crossings
+Cause: `gain` runs 4 x 64 one-point AC analyses and five sweeps, and ngspice kept every
+vector of the extracted netlist in each plot: 7 GB for one run at tt. At the six crossings
+four of the six runs were killed by the kernel's out-of-memory killer (exit code -9) on
+the machine's 23 GB; a whole CI run would have met the same.
+Fix: the deck saves only OUT, BPO and SENSE after its operating point (0.36 GB, the same
+figures at tt to the last digit); the trim, model and mode sessions drop the earlier plots
+before each analysis (`chott/spice.py`), since each reads its vectors at once.
