@@ -4,9 +4,10 @@
 * mux; the gain is the ratio V(BPO)/V(SENSE). The gain from the tone source to OUT (sense
 * pole, line and buffer included) is printed per code for sensor 0, for the trim table.
 * The worst sensor is printed under each row's name. gmin is lowered because the
-* pseudo-resistors are near 1 TOhm.
+* pseudo-resistors are near 1 TOhm. Every code's operating point fails its direct
+* iteration, so it goes straight to gmin stepping (noopiter), and KLU solves.
 .include cells/chott.spice
-.option gmin=1e-15
+.option gmin=1e-15 klu noopiter
 .param code=0 sel=1
 .include benches/sources.inc
 .include benches/tiles.inc

@@ -1,9 +1,9 @@
 * st -- |ST| and nonlinearity of each sense voltage over 0 to 70 C, sensors on the real mirror
 * Each sensor in turn is selected (SS = i) and so loaded as in the channel: its line, the
 * mux, the array at code 63 and the buffer reading it (SEL = 0). The fit is a least-squares
-* line over 1 K steps. No tone is on. The worst sensor is printed under the row's name.
+* line over 2.5 K steps (29 points). No tone is on. The worst sensor is printed under the row's name.
 .include cells/chott.spice
-.option gmin=1e-15
+.option gmin=1e-15 klu
 .param code=63 sel=0
 .include benches/sources.inc
 .include benches/tiles.inc
@@ -33,8 +33,8 @@ foreach s 0 1 2 3
   alter vss0 dc = $&level
 
   * LEAST-SQUARES LINE
-  dc temp 0 70 1
-  let t = vector(71)
+  dc temp 0 70 2.5
+  let t = 2.5*vector(29)
   let vs = v(sense_t{$s}) - v(sens_s{$s})
   let tm = mean(t)
   let vm = mean(vs)
@@ -45,7 +45,7 @@ foreach s 0 1 2 3
   let st = -1000*slope
   let dv = deriv(vs)
   let st0 = -1000*dv[0]
-  let st70 = -1000*dv[70]
+  let st70 = -1000*dv[28]
   echo st{$s}_mv_per_k = $&st
   echo nonlin{$s}_pct = $&nonlin
   echo st{$s}_at_0c_mv_per_k = $&st0
@@ -60,7 +60,7 @@ foreach s 0 1 2 3
   * CURVATURE OF THE TRIM READING
   * V(OUT) - V(REFO) is what the tester reads; k is the quadratic through 0, 35 and 70 C
   let reading = v(out) - v(refo)
-  let k = (reading[0] + reading[70] - 2*reading[35])/(2*35*35)
+  let k = (reading[0] + reading[28] - 2*reading[14])/(2*35*35)
   let curvature = 1e6*k
   echo curvature{$s}_uv_per_k2 = $&curvature
 

@@ -47,7 +47,7 @@ DECK = """* {title}
 .include {header}
 .include {netlist}
 .include {root}/cells/chott.spice
-.option gmin=1e-15
+.option gmin=1e-15 klu noopiter
 .param code=0 sel=0
 .include {root}/benches/sources.inc
 .include {root}/benches/tiles.inc

@@ -352,7 +352,7 @@ def main(model_only=False, codes=ALL_CODES):
     table = trim.load_table(trim_bench.TABLE)
     k_trim = tomllib.loads(trim_bench.CURVATURE.read_text())["k_v_per_k2"]
 
-    session = trim_bench.start(run, header, netlist, name="channel")
+    session = trim_bench.start(run, header, netlist, name="channel", solver="sparse")
     trim_bench.die_temperature(session, t_op)
     session.command("op")
     figures = {}

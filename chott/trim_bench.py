@@ -34,7 +34,7 @@ DECK = """* trim -- production trim of the four sensors, then each sensor's 0.5 
 .include {header}
 .include {netlist}
 .include {root}/cells/chott.spice
-.option gmin=1e-15
+.option gmin=1e-15 noopiter {solver}
 .param code=0 sel=0
 .include {root}/benches/sources.inc
 .include {root}/benches/tiles.inc
@@ -137,11 +137,13 @@ def window_lockin(time, out, settle_s=SETTLE_S, f_hz=TONE_HZ):
 
 # SESSION
 
-def start(run, header, netlist, name="trim"):
+def start(run, header, netlist, name="trim", solver="klu"):
+    """The channel's session. solver is the matrix option: KLU, or sparse where a noise
+    analysis follows (ngspice has no noise with KLU)."""
     run.mkdir(parents=True, exist_ok=True)
     (run / ".spiceinit").write_text(SPICEINIT)
     deck = run / f"{name}.sp"
-    deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT))
+    deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, solver=solver))
     os.chdir(run)
     session = Session(run / "ngspice.log")
     session.source(deck)

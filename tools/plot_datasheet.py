@@ -146,7 +146,7 @@ def plot_st(run, png):
     found = figures(log)
     st = figure(found, "st_mv_per_k", log)
     nonlin = figure(found, "nonlin_pct", log)
-    data = columns(run / "st_sweep.txt", ["sense_mv", "st_local_mv_per_k", "resid_uv"], min_rows=71)
+    data = columns(run / "st_sweep.txt", ["sense_mv", "st_local_mv_per_k", "resid_uv"], min_rows=29)
     temp = data[:, 0]
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
     top.plot(temp, data[:, 2], label="local |dV/dT|")

@@ -508,3 +508,23 @@ the machine's 23 GB; a whole CI run would have met the same.
 Fix: the deck saves only OUT, BPO and SENSE after its operating point (0.36 GB, the same
 figures at tt to the last digit); the trim, model and mode sessions drop the earlier plots
 before each analysis (`chott/spice.py`), since each reads its vectors at once.
+
+## CI time with four sensors
+Cause: a clean-clone CI ran the chott configuration in 1090 s of its 30-minute budget, with
+8606 job-seconds of benches (trim 3272, gain 1231 at some 500 s a corner, st 1175). Every
+operating point of the whole channel fails ngspice's direct iteration and then takes over
+a thousand iterations of gmin stepping (the nA stacks near 1 TOhm); gain solves 4 x 64
+of them and st 4 x 71.
+Fix: the channel's sessions (gain, trim, model, change, wakeup) go straight to gmin
+stepping (`noopiter`) and solve with KLU; st reads 2.5 K steps (29 points) for its
+least-squares line. The model bench's transistor session keeps the sparse solver:
+ngspice has no noise analysis under KLU (its first run failed on `noise`). At tt (`signoff sim signoff/chott.toml BENCH --corner tt --samples 0`,
+drawn cells extracted): one trim session 42.0 s to 33.3 s with every figure equal to its
+printed digits; gain 5 min 16 s with its extraction, G0 39.9135, G63 80.1873, step
+1.59105%, fL 6.483 Hz (80.1827 and 6.488 Hz before: the operating point of the 1 TOhm
+stacks is solved only to ngspice's tolerances: the four identical sensors' fL spread from
+6.473 to 6.483 Hz in one run); st 1.3462 mV/K, nonlinearity 0.0224% (0.0230% over 1 K
+steps); change step 14.58 mV, wake-up step 14.52 mV (14.6 and 14.5 before).
+Tried and dropped: source stepping in place of gmin stepping took 420 iterations a point
+where gmin stepping took 1500, but in st's temperature sweep it landed on wrong points
+(nonlinearity 1.88%).
