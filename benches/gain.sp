@@ -1,9 +1,11 @@
 * gain -- closed-loop gain from the sense bus to BPO at 1 kHz for all 64 codes, and the poles
 * Each sensor in turn is selected and driven by its own tone source (AC 1 V on Vtone{i}, the
 * others silent), so SENSE is driven through the sensor's own impedance, its line and the
-* mux; the gain is the ratio V(BPO)/V(SENSE). The gain from the tone source to OUT (sense
-* pole, line and buffer included) is printed per code for sensor 0, for the trim table.
-* The worst sensor is printed under each row's name. gmin is lowered because the
+* mux; the gain is the ratio V(BPO)/V(SENSE), read at codes 0 and 63 and with the poles at
+* code 63 for every sensor. The 64-code sweep, and so the step, is read with sensor 0
+* selected: the ratio is the array's from the bus, which the selection does not enter. The
+* gain from the tone source to OUT (sense pole, line and buffer included) is printed per
+* code for sensor 0, for the trim table. The worst sensor is printed under each row's name. gmin is lowered because the
 * pseudo-resistors are near 1 TOhm. Every code's operating point fails its direct
 * iteration, so it goes straight to gmin stepping (noopiter), and KLU solves.
 .include cells/chott.spice
@@ -52,7 +54,7 @@ foreach s 0 1 2 3
   end
   alter vtone{$s} acmag = 1
 
-  * CODE SWEEP
+  * CODE SWEEP: every code with sensor 0, codes 0 and 63 with the others
   * the code pins are altered, not the parameter: alterparam and reset read the whole
   * netlist again, some 2000 extracted MIM units with it, for each code
   let step_max = 0
@@ -80,30 +82,36 @@ foreach s 0 1 2 3
     if code = 0
       let gain_code0 = gain_now
     else
-      let step = 100*(gain_now/gain_last - 1)
-      if step > step_max
-        let step_max = step
-      end
-      if step < 0
-        echo "sensor $s: gain falls from code $&code - 1 to $&code"
-        let step_max = 100
+      if $s = 0
+        let step = 100*(gain_now/gain_last - 1)
+        if step > step_max
+          let step_max = step
+        end
+        if step < 0
+          echo "gain falls from code $&code - 1 to $&code"
+          let step_max = 100
+        end
       end
     end
     let gain_last = gain_now
-    let code = code + 1
+    if $s = 0
+      let code = code + 1
+    else
+      let code = code + 63
+    end
   end
   let gain_code63 = gain_last
   echo gain{$s}_code0 = $&gain_code0
   echo gain{$s}_code63 = $&gain_code63
-  echo step{$s}_max_pct = $&step_max
+  if $s = 0
+    echo step0_max_pct = $&step_max
+    let step_worst = step_max
+  end
   if gain_code0 > code0_worst
     let code0_worst = gain_code0
   end
   if gain_code63 < code63_worst
     let code63_worst = gain_code63
-  end
-  if step_max > step_worst
-    let step_worst = step_max
   end
 
   * POLES AT CODE 63

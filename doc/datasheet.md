@@ -163,7 +163,9 @@ array at code 63 and the buffer. The least-squares slope over a 0 to 70 C DC swe
 
 The closed-loop gain V(BPO)/V(SENSE) at 1 kHz rises with the code from 39.913 at code 0
 to 80.183 at code 63 (worst of the four sensors), and the largest step between adjacent
-codes is 1.5911% of the lower gain (`gain`). The trim uses the gain from sensor 0's tone
+codes is 1.5911% of the lower gain (`gain`). The 64-code sweep is read with sensor 0
+selected: the ratio is the array's from the sense bus, which the selection does not
+enter, and the four sensors' gains at codes 0 and 63 agree to five digits. The trim uses the gain from sensor 0's tone
 source to OUT instead, which includes the sense pole, the line, the mux and the buffer
 and is plotted beside it.
 

@@ -527,4 +527,13 @@ stacks is solved only to ngspice's tolerances: the four identical sensors' fL sp
 steps); change step 14.58 mV, wake-up step 14.52 mV (14.6 and 14.5 before).
 Tried and dropped: source stepping in place of gmin stepping took 420 iterations a point
 where gmin stepping took 1500, but in st's temperature sweep it landed on wrong points
-(nonlinearity 1.88%).
+(nonlinearity 1.88%); a `.nodeset` of VN, VP, BPO and the stacks' inner nodes at VCM and
+a gmin factor of 100 left the iterations of three operating points at 5200 and 4450.
+Still too long: the next clean-clone CI took 30 min 5 s (chott 1410 s, crossings 362 s).
+Its faults ran each fault's row alone on one core, corner after corner; the two array
+faults each waited some 4.5 min a corner for `gain` (256 operating points at about 1 s).
+Fix: `gain` reads all 64 codes with sensor 0 selected and codes 0 and 63 and the poles at
+code 63 with each of the others: the gain is the ratio V(BPO)/V(SENSE) from the bus,
+which the selection does not enter (the four sensors' codes 0 and 63 agreed to five
+digits). 256 operating points become 70: 1 min 34 s at tt with every row's figure
+unchanged (`signoff sim signoff/chott.toml gain --corner tt --samples 0`).
