@@ -201,8 +201,11 @@ their own runs (``signoff/chott_sense.toml``, ``chott_mirror.toml``,
      - One session per corner and sample trims all four sensors (one IREF +-1% pair and
        one sweep give every sensor's slopes); tone records of 1 ms and 4 cycles, whose
        printed window error stays under 0.02%; the new faults rerun a few-second bench and
-       the logic bench
-     - ``.ci/run`` time in the README; trim prints window_err_pct
+       the logic bench; the channel's sessions go straight to gmin stepping with KLU, and
+       ``gain`` sweeps the 64 codes with sensor 0 selected (design notes, "CI time with
+       four sensors")
+     - ``.ci/run`` time in the README (19 min 13 s on a clean clone at commit 17684e9);
+       trim prints window_err_pct
    * - R14 the lock-in's drift term leaks harmonics: a 2nd harmonic five times larger
        read 1.8% low over 9 cycles
      - major

@@ -30,7 +30,7 @@ BPO = -(C1(code)/C2) x (V(SENSE) - V(REFO)) at 1 kHz for the selected sensor, wi
 sensor `chott_sense` are `SENSE SENS_S`. The datasheet (`doc/datasheet.md`) gives the
 ports, the modes, the tester's sequence, the line rule and every figure with its run.
 
-**Tester's sequence.** Trim: SEL = 0; for each sensor SS = i, read V(OUT) - V(REFO) at
+**Tester's sequence.** Power up with RST or PD high. Trim: SEL = 0; for each sensor SS = i, read V(OUT) - V(REFO) at
 0 C and 70 C; `chott/trim.py` returns a code per sensor and refuses, naming it, a sensor
 with an open or shorted line or an ST outside 1.0 to 2.0 mV/K. Tone: raise RST, set SS,
 that sensor's code on D5..D0 and SEL = 1 (PD = 0), hold RST 1 ms and release it on a
@@ -53,10 +53,59 @@ stock OpenROAD flow (`rtl/chott_ctrl.sv`), its kit cells extracted from the kit'
 with capacitance. Each bench judges every sensor and prints the worst under the row's
 name. "extracted" in the source column means that the drawn cells of the row are
 extracted. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high), ff_hot
-(ff, 1.98 V, 70 C, res and cap low). The run is `signoff run signoff/chott.toml` (⟨commit⟩)
+(ff, 1.98 V, 70 C, res and cap low). The run is `signoff run signoff/chott.toml` (at commit 17684e9, a clean-clone CI run)
 unless the run column names another configuration.
 
-⟨readme_rows⟩
+The locked rows of the specification are st_min, nonlin, sens_tt, sens_corners,
+sens_trimmed, noise, pm_ota, pm_buf, power, gain_low, gain_high, gain_step, sense_pole,
+model_agree, logic_bench and the three flow rows; the others are the project's own, from
+the plan, its reviews and release 2.
+
+| row | limit | value | worst at | source | run |
+|---|---|---|---|---|---|
+| st_min, \|ST\| | at least 1.0 mV/K | 1.3458 mV/K | ss_cold | extracted | `st` |
+| nonlin | at most 1% of span (stretch 0.5%) | 0.0233% | ff_hot | extracted | `st` |
+| sens_tt | 80 mV/K within 1.5% | 80.136 mV/K | tt | extracted | `trim` |
+| sens_corners | 80 mV/K within 1.5% | 79.980 to 80.213 mV/K | every corner | extracted | `trim` |
+| sens_trimmed | 80 mV/K within 1.5% | 79.48 to 80.68 mV/K (worst +0.85%) | ss_cold sample 8; 20 samples at each corner | extracted | `trim` |
+| noise | at most 50 mK (stretch 25 mK) | 14.03 mK | ff_hot | extracted | `noise` |
+| pm_ota | at least 55 deg | 90.7 deg | ff_hot | extracted | `pm_ota` |
+| pm_buf | at least 55 deg | 66.8 deg | ff_hot | extracted | `pm_buf` |
+| power, four sensors biased | at most 30 uW (plan 15 uW) | 11.62 uW | tt | extracted | `power` |
+| gain_low | at most 40 | 39.928 | ss_cold | extracted | `gain` |
+| gain_high | at least 80 | 80.142 | ff_hot | extracted | `gain` |
+| gain_step | at most 1.6% | 1.5911% | ff_hot | extracted | `gain` |
+| sense_pole | at least 10 kHz | 13.32 kHz | ss_cold | extracted | `gain` |
+| f_low | at most 20 Hz | 13.71 Hz | ff_hot | extracted | `gain` |
+| f_low_rise, over release 1's 3.56, 6.49, 13.84 Hz | at most 10% | +0.04% | ss_cold (tt -0.10%, ff_hot -0.93%) | extracted | `gain` |
+| model_agree | at most 2% (goal 0.5%) | 0.047% | ss_cold | model against extracted | `model` |
+| model_sens | 78.8 to 81.2 mV/K | 79.946 to 80.178 mV/K | every corner | model | `model` |
+| change_settle: BPO within 20 mV of rest after RST falls | at most 10 ms | 0 ms | every corner | extracted | `change` |
+| change_tone: tone within 1% after RST falls | at most 10 ms | 0 ms | every corner | extracted | `change` |
+| change_step: step at RST's release | at most 20 mV | 15.96 mV | ss_cold | extracted | `change` |
+| wakeup_tone | at most 10 ms | 0 ms | every corner | extracted | `wakeup` |
+| wakeup_settle | at most 10 ms | 0 ms | every corner | extracted | `wakeup` |
+| pd_current, beyond the reference | at most 100 nA | 2.06 nA | ff_hot | extracted | `pd_current` |
+| crosstalk, unselected sensor's 0.5 K tone | at most 0.1% | 0.00017% | ff_hot | extracted | `crosstalk` |
+| line_coupling (stretch 12.5 mK/fF) | printed | 8.35, 10.16, 12.72 mK/fF (stretch missed at ff_hot) | ss_cold, tt, ff_hot | extracted | `crosstalk` |
+| pullup on the SENS_REF bus, SEL = 0 | at most 1 nA | 0.67 nA | ff_hot | extracted | `crosstalk` |
+| reset_leak, over a stack's g Vt | at most 0.1 | 0.0016 | tt | schematic chott_bpf | `rst_leak` |
+| bias_switch_leak, vg, PL and yr | at most 1 pA | 0.071 pA | ff_hot | schematic chott_bpf | `rst_leak` |
+| logic_bench | 0 failures | 0 of 45584 checks, RTL and gate netlist each | one run | Icarus | `logic` |
+| flow_setup, flow_hold | at least 0 ns | 4.936 ns, 4.156 ns | slow, fast | routed by the stock flow | `flow` |
+| flow_route | 0 violations | 0 | one run | routed by the stock flow | `flow` |
+| headroom | at least 50 mV | 61.2 mV | ff_hot | extracted | `headroom` |
+| settle | at most 1 s | 0.85 s (supply ramp, RST low) | ff_hot | extracted | `settle` |
+| bounce | at most 7.5 mK | 1.31 mK | ff_hot | extracted | `bounce` |
+| gain_sigma | sigma/mean at most 0.15% | 0.104% | tt, 20 samples | extracted | `gain_spread` |
+| band | at most 1.5% | 0.36% | ff_hot | extracted | `band` |
+| sense_pole_cross | at least 10 kHz | 11.07 kHz | ff, 1.98 V, 70 C, res and cap high | extracted | `signoff run signoff/crossings.toml` |
+| gain_low_cross, gain_high_cross, step_cross | 40, 80, 1.6% | 39.920, 80.136, 1.5913% | six crossings | extracted | `signoff run signoff/crossings.toml` |
+| line_coupling_cross (stretch 12.5 mK/fF) | printed | 8.34 to 12.72 mK/fF (stretch missed at ff, 1.98 V, 70 C, res and cap high) | six crossings | extracted | `signoff run signoff/crossings.toml` |
+| sensor alone, \|ST\| at 20 nA | 1.2 to 1.4 mV/K | 1.3467 to 1.3481 mV/K | every corner | extracted | `signoff run signoff/chott_sense.toml` |
+| mirror alone, drift of each 1:50 ratio | at most 15 ppm/K | 0.016 to 0.030 ppm/K | every corner | extracted | `signoff run signoff/chott_mirror.toml` |
+| mirror alone, spread of the four outputs | at most 0.5% | under 1e-9% | every corner | extracted | `signoff run signoff/chott_mirror.toml` |
+| array alone, C1/C2 at codes 0 and 63, step | 40, 80, 1.6% | 39.983, 80.304, 1.5911% | every corner | extracted | `signoff run signoff/chott_array.toml` |
 
 Drawn cells: chott_sense 18.9 x 12.1 um (229 um2), chott_mirror 43.3 x 45.1 um (54 units,
 the four outputs interleaved in the centre), chott_array with its switches
@@ -80,7 +129,12 @@ make demo    # trim, 0.5 K tone and lock-in at tt; writes build/plots/tone_tt.pn
 make test    # pytest, the layouts, signoff/pending, signoff run on each configuration (CI)
 ```
 
-⟨ci_time⟩
+`.ci/run` on a clean clone with an empty HOME on this machine's 8 cores took 19 min 13 s
+at commit 17684e9: `signoff run signoff/chott.toml` 978 s (its spec check 609 s, its
+faults 369 s), `signoff/crossings.toml` 133 s, `signoff/chott_array.toml` 18 s,
+`signoff/chott_mirror.toml` 4 s, `signoff/chott_sense.toml` 5 s, and the virtual
+environment, pytest and the layouts the rest. The last line of each `signoff run` is its
+verdict; only SIGNOFF PASS is signed off.
 
 Other targets: `make layout` (writes `build/gds/` for the three drawn cells), `make gmid`
 (gm/ID tables from kit sweeps), `make array` (types out the capacitor array's schematic;

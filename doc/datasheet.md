@@ -61,7 +61,7 @@ tile.
 | SENS_REF0..SENS_REF3 | analog | Kelvin line from sensor i's SENS_S, the tile's local ground at the sensor; carries no current and shields SENSE_i |
 | D5..D0 | digital input | gain code of the selected sensor, static, D5 the MSB. Code 0 gives the lowest gain and code 63 the highest |
 | SEL | digital input | low: OUT buffers SENSE (trim readings), pull-up on the REFO bus. High: OUT buffers BPO (tone) |
-| SS1, SS0 | digital input | sensor select, static: sensor 2 SS1 + SS0 |
+| SS1, SS0 | digital input | sensor select, static: sensor number 2 x SS1 + SS0 |
 | RST | digital input | high: band-pass reset. The tester holds it 1 ms after any change of SS, D or PD |
 | PD | digital input | high: power-down |
 | OUT | analog output | buffered SENSE or BPO; at VSS in power-down |
@@ -84,6 +84,8 @@ current and heats nothing. In power-down the reference current still flows if th
 does not stop it: the macro takes it to VDD and draws nothing else but leakage.
 
 ## Tester sequence
+
+Power up with RST or PD high (Settling after power-up, below).
 
 Trim, at T1 = 0 C and at T2 = 70 C, PD = 0, RST = 0, SEL = 0:
 
@@ -128,9 +130,9 @@ and 0.04 fF from SENSE_i to a full-swing square wave in phase with the tone
 
 | corner | mK per fF | for 0.04 fF |
 |---|---|---|
-| tt | ⟨lc_tt⟩ | ⟨lc_tt4⟩ mK |
-| ss_cold | ⟨lc_ss⟩ | ⟨lc_ss4⟩ mK |
-| ff_hot | ⟨lc_ff⟩ | ⟨lc_ff4⟩ mK |
+| tt | 10.16 | 0.41 mK |
+| ss_cold | 8.35 | 0.33 mK |
+| ff_hot | 12.72 | 0.51 mK |
 
 At ff_hot the rule's 0.04 fF gives 0.51 mK, 0.102% of a 0.5 K tone, over the stretch
 row's 0.5 mK (`signoff/pending`, line-coupling-stretch).
@@ -154,18 +156,18 @@ The sense voltage V(SENSE) - V(SENS_S) falls linearly with temperature. In `st` 
 sensor carries 20.15 nA from its mirror output and is loaded by its line, the mux, the
 array at code 63 and the buffer. The least-squares slope over a 0 to 70 C DC sweep is
 |ST| = 1.3462 mV/K on each of the four, and the largest residual from that line is
-0.0230% of the span. The local slope moves from 1.3483 mV/K at 0 C to 1.3450 mV/K at
-70 C.
+0.0223% of the span (29 points, 2.5 K apart). The local slope moves from 1.3482 mV/K at
+0 C to 1.3450 mV/K at 70 C.
 
 ![|ST| and residual against temperature](plots/st_tt.png)
 
 ## Gain and band-pass
 
 The closed-loop gain V(BPO)/V(SENSE) at 1 kHz rises with the code from 39.913 at code 0
-to 80.183 at code 63 (worst of the four sensors), and the largest step between adjacent
-codes is 1.5911% of the lower gain (`gain`). The 64-code sweep is read with sensor 0
+to 80.187 at code 63 (worst of the four sensors), and the largest step between adjacent
+codes is 1.5910% of the lower gain (`gain`). The 64-code sweep is read with sensor 0
 selected: the ratio is the array's from the sense bus, which the selection does not
-enter, and the four sensors' gains at codes 0 and 63 agree to five digits. The trim uses the gain from sensor 0's tone
+enter, and the four sensors' gains at codes 0 and 63 agree within 0.003%. The trim uses the gain from sensor 0's tone
 source to OUT instead, which includes the sense pole, the line, the mux and the buffer
 and is plotted beside it.
 
@@ -173,7 +175,7 @@ and is plotted beside it.
 
 At code 63 the sense pole (the sensor's output impedance with its line's and the
 channel's input capacitance) is at 14.42 kHz. The low corner from the tone source to BPO
-is at 6.49 Hz, against release 1's 6.49 Hz, and the band-pass's own upper corner from
+is at 6.48 Hz, against release 1's 6.49 Hz, and the band-pass's own upper corner from
 V(BPO)/V(SENSE) at 53.18 kHz (`gain`, worst of the four sensors). The response peaks
 about 1.8 dB near 18 Hz: each pseudo-resistor stack's middle node carries its well's
 55 fF, so the feedback element is an R-C-R network (design notes, "Low-corner peaking").
@@ -208,7 +210,7 @@ the trim reading (`chott/curvature.toml`, from `st`).
    chord + 2k(T_op - 35 C).
 5. The code is the one whose tabled gain times |ST| at T_op comes closest to 80 mV/K,
    the lower code on a tie. An |ST| more than half an end step beyond either end code is
-   rejected. With the committed table this trim range is ⟨range⟩ mV/K
+   rejected. With the committed table this trim range is 0.996 to 2.022 mV/K
    (`chott.trim.trim_range` on `chott/gain_table.csv`).
 6. For a band of temperatures held on one code, the code with the smallest worst error
    at the two band edges is chosen instead.
@@ -227,8 +229,8 @@ last half, that window reads -0.0098%.
 the trimmed sensitivity, by (dT2 - dT1)/70 K (`chott.trim.tester_error`; the trim test
 checks that +0.1 K at T2 gives +0.143%). Each tester temperature known to within 0.1 K
 costs at most 0.29% (opposite errors at the two insertions). The worst trimmed sample of
-the transistors is ⟨trimmed_worst_pct⟩ (row sens_trimmed, below), so the 1.5% limit
-leaves ⟨trim_margin⟩: 0.1 K is the accuracy to ask of the tester.
+the transistors is +0.85% (ss_cold sample 8) (row sens_trimmed, below), so the 1.5% limit
+leaves 0.65%: 0.1 K is the accuracy to ask of the tester.
 
 ## Sensor change, wake-up and power-down
 
@@ -242,8 +244,8 @@ falls with RST held 1 ms. Both take BPO's rest from the end of a 150 ms record.
 |---|---|---|---|
 | change, tt | 14.6 mV | 0 ms | 0 ms |
 | wakeup, tt | 14.5 mV | 0 ms | 0 ms |
-| change, every corner (worst) | ⟨change_step⟩ | ⟨change_settle⟩ | ⟨change_tone⟩ |
-| wakeup, every corner (worst) | ⟨wakeup_step⟩ | ⟨wakeup_settle⟩ | ⟨wakeup_tone⟩ |
+| change, every corner (worst) | 16.0 mV (ss_cold) | 0 ms | 0 ms |
+| wakeup, every corner (worst) | 16.0 mV (ss_cold) | 0 ms | 0 ms |
 
 The step is the tone's rectified offset: with the tone on, the pseudo-resistors hold
 BPO's average about 12.7 mV below VCM, and RST pins BPO at VCM, so the first cycle after
@@ -251,32 +253,37 @@ release starts that far from rest, inside the 20 mV band (the average in the plo
 
 ![sensor change and wake-up](plots/modes_tt.png)
 
-`pd_current`: in power-down the supply draws ⟨pd_tt⟩ nA at tt beyond the reference's
-1 uA, and at most ⟨pd_worst⟩ nA (⟨pd_worst_corner⟩).
+`pd_current`: in power-down the supply draws 0.11 nA at tt beyond the reference's
+1 uA, and at most 2.06 nA (ff_hot).
 
-Off, the reset switches on VN and VP leak at most ⟨leak_ratio⟩ of a pseudo-resistor
+Off, the reset switches on VN and VP leak at most 0.0016 (tt) of a pseudo-resistor
 stack's current g Vt, and the one switch on the pseudo-resistor bias (the vg park) at
-most ⟨bias_pa⟩ pA at ff_hot (`rst_leak`, chott_bpf alone).
+most 0.071 pA at ff_hot (`rst_leak`, chott_bpf alone).
 
 ## Crosstalk between sensors
 
 With sensor i selected at code 63, a 0.5 K tone on sensor j with its aggressor reaches
-OUT at most ⟨crosstalk⟩% of sensor i's own 0.5 K tone, over every pair and corner
+OUT at most 0.00017% of sensor i's own 0.5 K tone, over every pair and corner
 (`crosstalk`). The mux's switches are nfets at L = 4 um. With SEL = 0 the pull-up on the
-REFO bus carries ⟨pullup⟩ nA at most through the selected Kelvin line.
+REFO bus carries 0.67 nA at most through the selected Kelvin line.
 
 ## Settling after power-up
 
 BPO is settled when it stays within 20 mV of its value at the end of a 1.5 s transient
 (`settle`, code 63, SEL high). After the supply ramps from 0 V to 1.8 V in 10 us with every
 node starting at 0 V, and after a 2 K step (2.68 mV in series with SENS_S as sudden tile
-heating would give), the longer of the two is at most ⟨settle⟩ over the three corners
-(row settle, below).
+heating would give), the longer of the two is at most 0.85 s over the three corners
+(row settle, below): after the 2 K step 5.2, 13.3 and 17.1 ms at tt, ss_cold and ff_hot;
+after the ramp 13 us at tt and ss_cold, and 0.85 s at ff_hot (release 1: 18 ms at
+ff_hot). The ramp runs with RST and PD low: at ff_hot it leaves VP some 70 mV below VCM,
+and only its pseudo-resistor stack brings it back (design notes, "Power-up without RST at
+ff_hot"). Hold RST or PD through power-up. A supply ramp with RST held is not simulated;
+the wake-up rows start from a settled power-down and take 0 ms at every corner.
 
 ## Power
 
-With four sensors biased, the supply draws ⟨power_ua⟩ uA on average over 1 to 3 ms of a
-transient at code 32 with SEL high, which is ⟨power⟩ uW at 1.8 V (`power`). This includes
+With four sensors biased, the supply draws 6.46 uA on average over 1 to 3 ms of a
+transient at code 32 with SEL high, which is 11.62 uW at 1.8 V (`power`). This includes
 the 1 uA reference, which flows from VDD through the mirror's diode. The specification
 allows 30 uW; the plan's budget is 15 uW.
 
@@ -288,13 +295,13 @@ SELI = SEL, SELB = not SEL, M3..M0 one-hot on SS1 SS0, PUB = SEL or PD (pull-up 
 low), RSTB = not (RST or PD), PDI = PD and PDB = not PD. The logic bench
 (`benches/chott_ctrl_tb.sv` under Icarus, on the RTL and on the flow's gate netlist with
 the kit's Verilog models) checks all 2048 input vectors against its own reference, a
-power-up check at time 0, and each pin left floating or unknown: ⟨logic_checks⟩ checks,
+power-up check at time 0, and each pin left floating or unknown: 45584 on the RTL and 45584 on the gate netlist checks,
 failures = 0 (`signoff sim signoff/chott.toml logic`). The stock OpenROAD flow
 (sky130hd, `rtl/config.mk`, `python3 -m chott.flow_bench`) places and routes it on a
 50 x 50 um die with a 10 ns virtual clock on the pin-to-switch paths (2 ns of input and
 output delay), the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners
-and a 5% derate: worst setup slack ⟨setup⟩ ns (slow), worst hold slack ⟨hold⟩ ns (fast),
-⟨route⟩ violations after detailed routing (`flow`). Its netlist, 47 cells (33 buf_2,
+and a 5% derate: worst setup slack 4.936 ns (slow), worst hold slack 4.156 ns (fast),
+0 violations after detailed routing (`flow`). Its netlist, 47 cells (33 buf_2,
 8 inv_1, 2 nor2_1, and one each of and2_2, and2b_2, nor2b_1 and or2_1), is
 `cells/chott_ctrl.spice` (`make ctrl`).
 
@@ -323,7 +330,14 @@ code 63 (fL, fH, the buffer pole) and `.noise` (densities). It then runs the tra
 trim and tone of every sensor and the model's, with the same procedure, table and
 lock-in, and judges the worst sensor.
 
-⟨model_table⟩
+| corner | transistors, code | model, code | agree (worst sensor) | G0 / G63, model | fL / fH, model | sense pole, model / transistors | noise 0.5-2 kHz, model / transistors |
+|---|---|---|---|---|---|---|---|
+| tt | 80.135 to 80.136 mV/K, 31 | 80.113 to 80.115 mV/K, 31 | 0.028% (sensor 1) | 39.92 / 80.19 | 6.49 Hz / 50.3 kHz | 14.48 / 14.58 kHz | 12.14 / 12.26 mK |
+| ss_cold | 80.213 mV/K, 31 | 80.175 to 80.178 mV/K, 31 | 0.047% (sensor 0) | 39.94 / 80.21 | 3.57 Hz / 47.3 kHz | 13.49 / 13.55 kHz | 11.03 / 11.15 mK |
+| ff_hot | 79.980 to 79.982 mV/K, 31 | 79.946 to 79.964 mV/K, 31 | 0.042% (sensor 3) | 39.90 / 80.14 | 13.73 Hz / 46.9 kHz | 14.86 / 15.15 kHz | 13.95 / 14.07 mK |
+
+(`signoff run signoff/chott.toml` at commit 17684e9, bench `model`; sensor, mirror and
+array extracted. Every sensor of the transistors and of the model trims to code 31.)
 
 ## Long lock-in records
 
@@ -332,7 +346,8 @@ lock-in, and judges the worst sensor.
 ## Mismatch
 
 The transistor trim and tone over 20 mismatch samples at each corner, four sensors each,
-give ⟨sens_trimmed⟩ (row sens_trimmed).
+give 79.48 to 80.68 mV/K, the worst +0.85% at ss_cold sample 8 (row sens_trimmed,
+`signoff run signoff/chott.toml` at commit 17684e9).
 
 ⟨model_mc⟩
 
@@ -354,4 +369,63 @@ has 54 units, the four outputs interleaved in the centre, each between two input
 
 ## Rows
 
-⟨rows⟩
+Every row of the specification and the project's own rows, from the whole run
+`signoff run signoff/chott.toml` at commit 17684e9 in a clean-clone CI run (corners tt,
+ss_cold and ff_hot; "20 samples" rows draw mismatch at each of them), with the crossings
+and the drawn blocks from their own configurations. "extracted" means that the sensor, the
+mirror and the array are simulated from their extracted layouts, with the mux, the
+band-pass and the buffer as schematics and the drivers as the flow's netlist on extracted
+kit cells; "model" rows compare the Verilog-A model built at the corner with those
+transistors. A row that depends on the sensor judges the worst of the four; the 64-code
+step is read with sensor 0 selected (Gain and band-pass, above).
+
+The locked rows of the specification are st_min, nonlin, sens_tt, sens_corners,
+sens_trimmed, noise, pm_ota, pm_buf, power, gain_low, gain_high, gain_step, sense_pole,
+model_agree, logic_bench and the three flow rows; the others are the project's own, from
+the plan, its reviews and release 2.
+
+| row | limit | value | worst at | source | run |
+|---|---|---|---|---|---|
+| st_min, \|ST\| | at least 1.0 mV/K | 1.3458 mV/K | ss_cold | extracted | `st` |
+| nonlin | at most 1% of span (stretch 0.5%) | 0.0233% | ff_hot | extracted | `st` |
+| sens_tt | 80 mV/K within 1.5% | 80.136 mV/K | tt | extracted | `trim` |
+| sens_corners | 80 mV/K within 1.5% | 79.980 to 80.213 mV/K | every corner | extracted | `trim` |
+| sens_trimmed | 80 mV/K within 1.5% | 79.48 to 80.68 mV/K (worst +0.85%) | ss_cold sample 8; 20 samples at each corner | extracted | `trim` |
+| noise | at most 50 mK (stretch 25 mK) | 14.03 mK | ff_hot | extracted | `noise` |
+| pm_ota | at least 55 deg | 90.7 deg | ff_hot | extracted | `pm_ota` |
+| pm_buf | at least 55 deg | 66.8 deg | ff_hot | extracted | `pm_buf` |
+| power, four sensors biased | at most 30 uW (plan 15 uW) | 11.62 uW | tt | extracted | `power` |
+| gain_low | at most 40 | 39.928 | ss_cold | extracted | `gain` |
+| gain_high | at least 80 | 80.142 | ff_hot | extracted | `gain` |
+| gain_step | at most 1.6% | 1.5911% | ff_hot | extracted | `gain` |
+| sense_pole | at least 10 kHz | 13.32 kHz | ss_cold | extracted | `gain` |
+| f_low | at most 20 Hz | 13.71 Hz | ff_hot | extracted | `gain` |
+| f_low_rise, over release 1's 3.56, 6.49, 13.84 Hz | at most 10% | +0.04% | ss_cold (tt -0.10%, ff_hot -0.93%) | extracted | `gain` |
+| model_agree | at most 2% (goal 0.5%) | 0.047% | ss_cold | model against extracted | `model` |
+| model_sens | 78.8 to 81.2 mV/K | 79.946 to 80.178 mV/K | every corner | model | `model` |
+| change_settle: BPO within 20 mV of rest after RST falls | at most 10 ms | 0 ms | every corner | extracted | `change` |
+| change_tone: tone within 1% after RST falls | at most 10 ms | 0 ms | every corner | extracted | `change` |
+| change_step: step at RST's release | at most 20 mV | 15.96 mV | ss_cold | extracted | `change` |
+| wakeup_tone | at most 10 ms | 0 ms | every corner | extracted | `wakeup` |
+| wakeup_settle | at most 10 ms | 0 ms | every corner | extracted | `wakeup` |
+| pd_current, beyond the reference | at most 100 nA | 2.06 nA | ff_hot | extracted | `pd_current` |
+| crosstalk, unselected sensor's 0.5 K tone | at most 0.1% | 0.00017% | ff_hot | extracted | `crosstalk` |
+| line_coupling (stretch 12.5 mK/fF) | printed | 8.35, 10.16, 12.72 mK/fF (stretch missed at ff_hot) | ss_cold, tt, ff_hot | extracted | `crosstalk` |
+| pullup on the SENS_REF bus, SEL = 0 | at most 1 nA | 0.67 nA | ff_hot | extracted | `crosstalk` |
+| reset_leak, over a stack's g Vt | at most 0.1 | 0.0016 | tt | schematic chott_bpf | `rst_leak` |
+| bias_switch_leak, vg, PL and yr | at most 1 pA | 0.071 pA | ff_hot | schematic chott_bpf | `rst_leak` |
+| logic_bench | 0 failures | 0 of 45584 checks, RTL and gate netlist each | one run | Icarus | `logic` |
+| flow_setup, flow_hold | at least 0 ns | 4.936 ns, 4.156 ns | slow, fast | routed by the stock flow | `flow` |
+| flow_route | 0 violations | 0 | one run | routed by the stock flow | `flow` |
+| headroom | at least 50 mV | 61.2 mV | ff_hot | extracted | `headroom` |
+| settle | at most 1 s | 0.85 s (supply ramp, RST low) | ff_hot | extracted | `settle` |
+| bounce | at most 7.5 mK | 1.31 mK | ff_hot | extracted | `bounce` |
+| gain_sigma | sigma/mean at most 0.15% | 0.104% | tt, 20 samples | extracted | `gain_spread` |
+| band | at most 1.5% | 0.36% | ff_hot | extracted | `band` |
+| sense_pole_cross | at least 10 kHz | 11.07 kHz | ff, 1.98 V, 70 C, res and cap high | extracted | `signoff run signoff/crossings.toml` |
+| gain_low_cross, gain_high_cross, step_cross | 40, 80, 1.6% | 39.920, 80.136, 1.5913% | six crossings | extracted | `signoff run signoff/crossings.toml` |
+| line_coupling_cross (stretch 12.5 mK/fF) | printed | 8.34 to 12.72 mK/fF (stretch missed at ff, 1.98 V, 70 C, res and cap high) | six crossings | extracted | `signoff run signoff/crossings.toml` |
+| sensor alone, \|ST\| at 20 nA | 1.2 to 1.4 mV/K | 1.3467 to 1.3481 mV/K | every corner | extracted | `signoff run signoff/chott_sense.toml` |
+| mirror alone, drift of each 1:50 ratio | at most 15 ppm/K | 0.016 to 0.030 ppm/K | every corner | extracted | `signoff run signoff/chott_mirror.toml` |
+| mirror alone, spread of the four outputs | at most 0.5% | under 1e-9% | every corner | extracted | `signoff run signoff/chott_mirror.toml` |
+| array alone, C1/C2 at codes 0 and 63, step | 40, 80, 1.6% | 39.983, 80.304, 1.5911% | every corner | extracted | `signoff run signoff/chott_array.toml` |

@@ -527,13 +527,25 @@ stacks is solved only to ngspice's tolerances: the four identical sensors' fL sp
 steps); change step 14.58 mV, wake-up step 14.52 mV (14.6 and 14.5 before).
 Tried and dropped: source stepping in place of gmin stepping took 420 iterations a point
 where gmin stepping took 1500, but in st's temperature sweep it landed on wrong points
-(nonlinearity 1.88%); a `.nodeset` of VN, VP, BPO and the stacks' inner nodes at VCM and
-a gmin factor of 100 left the iterations of three operating points at 5200 and 4450.
+(nonlinearity 1.88%). Three operating points (codes 0, 63, 31) took 5200 iterations; a
+`.nodeset` of VN, VP, BPO and the stacks' inner nodes at VCM left them at 5209, and a gmin
+factor of 100 at 4451 (scratch decks from the gain run at tt).
 Still too long: the next clean-clone CI took 30 min 5 s (chott 1410 s, crossings 362 s).
 Its faults ran each fault's row alone on one core, corner after corner; the two array
 faults each waited some 4.5 min a corner for `gain` (256 operating points at about 1 s).
 Fix: `gain` reads all 64 codes with sensor 0 selected and codes 0 and 63 and the poles at
 code 63 with each of the others: the gain is the ratio V(BPO)/V(SENSE) from the bus,
-which the selection does not enter (the four sensors' codes 0 and 63 agreed to five
-digits). 256 operating points become 70: 1 min 34 s at tt with every row's figure
-unchanged (`signoff sim signoff/chott.toml gain --corner tt --samples 0`).
+which the selection does not enter (the four sensors' codes 0 and 63 agreed within
+0.003%). 256 operating points become 70: 1 min 34 s at tt with the rows' figures the same
+to five digits (`signoff sim signoff/chott.toml gain --corner tt --samples 0`).
+
+## Power-up without RST at ff_hot (observed)
+Not a failure: the settle row (at most 1 s) holds. After the supply ramp with RST and PD
+low, BPO comes within 20 mV of its end value 0.85 s after the ramp at ff_hot, against
+13 us at tt and ss_cold and 18 ms at ff_hot in release 1 (`settle`, clean-clone CI at
+commit 17684e9). A scratch rerun of the ff_hot ramp from that run's deck, writing the
+band-pass's nodes: the ramp leaves VP about 70 mV below VCM and BPO near VSS with the
+OTA saturated; VP climbs back only through its pseudo-resistor stack (0.430 V at 0.03 s,
+0.463 V at 0.79 s), BPO leaves the rail at 0.83 s, and VP is still 15 mV low and rising
+at 1.5 s. RST pins VP, VN and BPO to VCM, so the datasheet asks for RST (or PD) held
+through power-up; a ramp with RST held is not simulated.
