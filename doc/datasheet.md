@@ -341,7 +341,22 @@ array extracted. Every sensor of the transistors and of the model trims to code 
 
 ## Long lock-in records
 
-⟨lockin_long⟩
+`make lockin-long` runs the model of each corner (no mismatch) for one 10 s record per
+seed, five seeds, on sensor 0 at its trimmed code 31. The model's noise sources speak
+only in `.noise`, so the noise that the transient carries is a seeded trrandom source in
+series with TEMP0, white Gaussian samples held 20 us, sized from the model's `.noise`
+density at 1 kHz (0.318 mK/rtHz at tt). Each record is cut into windows of 0.1, 1 and
+10 s and each window is demodulated by `chott/lockin.py` against the model's noiseless
+tone (`runs/lockin_long.txt`, model of this release; 1570 s):
+
+| corner | 0.1 s | 1 s | 10 s | white-noise estimate (0.1 / 1 / 10 s) |
+|---|---|---|---|---|
+| tt | 0.205% | 0.060% | 0.011% | 0.201 / 0.064 / 0.020% |
+| ss_cold | 0.186% | 0.054% | 0.010% | 0.183 / 0.058 / 0.018% |
+| ff_hot | 0.235% | 0.069% | 0.013% | 0.231 / 0.073 / 0.023% |
+
+The figures are the sigma of the amplitude error; the mean error is +0.014 to +0.017%
+(the same seeds at every corner), and no record failed.
 
 ## Mismatch
 
@@ -349,7 +364,16 @@ The transistor trim and tone over 20 mismatch samples at each corner, four senso
 give 79.48 to 80.68 mV/K, the worst +0.85% at ss_cold sample 8 (row sens_trimmed,
 `signoff run signoff/chott.toml` at commit 17684e9).
 
-⟨model_mc⟩
+The model over 200 mismatch draws at tt (`make model-mc MC_JOBS=6`: the block runs of
+each draw, the model built from them, the trim and tone of its four sensors, the worst
+sensor of each draw recorded; `runs/model_mc.txt`): 200 draws, no failure, every worst
+sensor trimmed to code 31; mean 80.165 mV/K, sigma 0.142 mV/K (0.18%), 79.755 to
+80.500 mV/K, worst draw sample 173 at +0.625%. The run took 1651 s, six draws at a time,
+beside `make lockin-long`. Every draw trims to code 31, so the spread is that of |ST|
+times the gain at code 31: the draws' spread of |ST| is finer than the 1.6% code step,
+and the committed gain table does not see a draw's array ratio.
+
+![trimmed sensitivity of the model over 200 mismatch draws](plots/model_mc_sens.png)
 
 ## Layout
 
