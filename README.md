@@ -133,7 +133,10 @@ make test    # pytest, the layouts, signoff/pending, signoff run on each configu
 at commit 17684e9: `signoff run signoff/chott.toml` 978 s (its spec check 609 s, its
 faults 369 s), `signoff/crossings.toml` 133 s, `signoff/chott_array.toml` 18 s,
 `signoff/chott_mirror.toml` 4 s, `signoff/chott_sense.toml` 5 s, and the virtual
-environment, pytest and the layouts the rest. The last line of each `signoff run` is its
+environment, pytest and the layouts the rest. At commit 1fe684e (runs and plots
+redrawn, the same circuits and benches) it took 18 min 27 s: chott 960 s (spec 600 s,
+faults 359 s), crossings 109 s, chott_array 16 s, chott_mirror 4 s, chott_sense 3 s, with
+every row's figure equal to the run at 17684e9. The last line of each `signoff run` is its
 verdict; only SIGNOFF PASS is signed off.
 
 Other targets: `make layout` (writes `build/gds/` for the three drawn cells), `make gmid`
