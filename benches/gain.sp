@@ -5,7 +5,8 @@
 * code 63 for every sensor. The 64-code sweep, and so the step, is read with sensor 0
 * selected: the ratio is the array's from the bus, which the selection does not enter. The
 * gain from the tone source to OUT (sense pole, line and buffer included) is printed per
-* code for sensor 0, for the trim table. The worst sensor is printed under each row's name. gmin is lowered because the
+* code for sensor 0, for the trim table. The worst sensor is printed under each row's name,
+* each sensor's figure beside it (the step is sensor 0's). gmin is lowered because the
 * pseudo-resistors are near 1 TOhm. Every code's operating point fails its direct
 * iteration, so it goes straight to gmin stepping (noopiter), and KLU solves.
 .include cells/chott.spice

@@ -1,7 +1,8 @@
 * st -- |ST| and nonlinearity of each sense voltage over 0 to 70 C, sensors on the real mirror
 * Each sensor in turn is selected (SS = i) and so loaded as in the channel: its line, the
 * mux, the array at code 63 and the buffer reading it (SEL = 0). The fit is a least-squares
-* line over 2.5 K steps (29 points). No tone is on. The worst sensor is printed under the row's name.
+* line over 2.5 K steps (29 points). No tone is on. The worst sensor is printed under the
+* row's name.
 .include cells/chott.spice
 .option gmin=1e-15 klu
 .param code=63 sel=0

@@ -167,9 +167,9 @@ The closed-loop gain V(BPO)/V(SENSE) at 1 kHz rises with the code from 39.913 at
 to 80.187 at code 63 (worst of the four sensors), and the largest step between adjacent
 codes is 1.5910% of the lower gain (`gain`). The 64-code sweep is read with sensor 0
 selected: the ratio is the array's from the sense bus, which the selection does not
-enter, and the four sensors' gains at codes 0 and 63 agree within 0.003%. The trim uses the gain from sensor 0's tone
-source to OUT instead, which includes the sense pole, the line, the mux and the buffer
-and is plotted beside it.
+enter, and the four sensors' gains at codes 0 and 63 agree within 0.003%. The trim uses
+the gain from sensor 0's tone source to OUT instead, which includes the sense pole, the
+line, the mux and the buffer and is plotted beside it.
 
 ![gain at 1 kHz against code](plots/gain_tt.png)
 

@@ -518,8 +518,8 @@ of them and st 4 x 71.
 Fix: the channel's sessions (gain, trim, model, change, wakeup) go straight to gmin
 stepping (`noopiter`) and solve with KLU; st reads 2.5 K steps (29 points) for its
 least-squares line. The model bench's transistor session keeps the sparse solver:
-ngspice has no noise analysis under KLU (its first run failed on `noise`). At tt (`signoff sim signoff/chott.toml BENCH --corner tt --samples 0`,
-drawn cells extracted): one trim session 42.0 s to 33.3 s with every figure equal to its
+ngspice has no noise analysis under KLU (its first run failed on `noise`). At tt
+(`signoff sim signoff/chott.toml BENCH --corner tt --samples 0`, drawn cells extracted): one trim session 42.0 s to 33.3 s with every figure equal to its
 printed digits; gain 5 min 16 s with its extraction, G0 39.9135, G63 80.1873, step
 1.59105%, fL 6.483 Hz (80.1827 and 6.488 Hz before: the operating point of the 1 TOhm
 stacks is solved only to ngspice's tolerances: the four identical sensors' fL spread from
@@ -537,7 +537,8 @@ Fix: `gain` reads all 64 codes with sensor 0 selected and codes 0 and 63 and the
 code 63 with each of the others: the gain is the ratio V(BPO)/V(SENSE) from the bus,
 which the selection does not enter (the four sensors' codes 0 and 63 agreed within
 0.003%). 256 operating points become 70: 1 min 34 s at tt with the rows' figures the same
-to five digits (`signoff sim signoff/chott.toml gain --corner tt --samples 0`).
+to five digits (`signoff sim signoff/chott.toml gain --corner tt --samples 0`). The
+clean-clone CI after it took 19 min 13 s (chott 978 s, its faults 369 s; crossings 133 s).
 
 ## Power-up without RST at ff_hot (observed)
 Not a failure: the settle row (at most 1 s) holds. After the supply ramp with RST and PD
