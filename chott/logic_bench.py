@@ -13,7 +13,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "chott_ctrl_tb.sv"
-CHECKS = 45584       # 22 outputs x (1 power-up + 2048 vectors + 22 pin cases + 1 recovery)
+CHECKS = 410350      # 25 outputs x (1 power-up + 16384 vectors + 28 pin cases + 1 recovery)
 TIMEOUT_S = 120
 
 

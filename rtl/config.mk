@@ -21,7 +21,7 @@ export POST_FINAL_REPORT_TCL = $(CTRL_DIR)/corner_slack.tcl
 # plain buffers at the ports; the stock pick, a delay buffer, adds 0.5 ns for nothing
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 
-# 33 pins and 47 cells (251 um2): a 50 um square, 17% used, 5 um from the edge to the rows
+# 39 pins and 56 cells (295 um2): a 50 um square, 20% used, 5 um from the edge to the rows
 export DIE_AREA  = 0 0 50 50
 export CORE_AREA = 5 5 45 45
 export PLACE_DENSITY = 0.40

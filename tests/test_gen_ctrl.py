@@ -30,8 +30,9 @@ def test_known_instances():
         "Xinput1 D0 VSS VSS VDD VDD net1 sky130_fd_sc_hd__buf_2",
         "Xoutput2 net1 VSS VSS VDD VDD S0 sky130_fd_sc_hd__buf_2",
     ]
-    assert (".subckt chott_ctrl D5 D4 D3 D2 D1 D0 SEL SS1 SS0 RST PD S5 S4 S3 S2 S1 S0 SB5 SB4"
-            " SB3 SB2 SB1 SB0 SELI SELB M3 M2 M1 M0 PUB RSTB PDI PDB VDD VSS") in text
+    assert (".subckt chott_ctrl D5 D4 D3 D2 D1 D0 SEL SS1 SS0 RST PD PORD HOLDD STLD S5 S4 S3 S2"
+            " S1 S0 SB5 SB4 SB3 SB2 SB1 SB0 SELI SELB M3 M2 M1 M0 PUB RSTB PDI PDB PARK RSTI STL"
+            " VDD VSS") in text
 
 
 def test_bus_bit_order():
@@ -59,4 +60,10 @@ def test_cell_outside_kit_netlist_fails():
 def test_wrong_ports_fail():
     with pytest.raises(NetlistError, match="ports"):
         spice(GATES_CASE.replace(" output SELI;\n", "").replace("    SELI,\n", ""),
+              KIT_CASE, "case")
+
+
+def test_missing_timer_input_fails():
+    with pytest.raises(NetlistError, match="ports"):
+        spice(GATES_CASE.replace(" input STLD;\n", "").replace("    STLD,\n", ""),
               KIT_CASE, "case")

@@ -8,8 +8,8 @@ CASES = Path(__file__).parent / "cases"
 
 
 def test_checks_count():
-    # 22 outputs x (power-up + 2048 vectors + 11 pins floating and unknown + recovery)
-    assert CHECKS == 22 * (1 + 2048 + 11 * 2 + 1)
+    # 25 outputs x (power-up + 16384 vectors + 14 pins floating and unknown + recovery)
+    assert CHECKS == 25 * (1 + 16384 + 14 * 2 + 1)
 
 
 def test_summary_known():
@@ -20,12 +20,12 @@ def test_summary_known():
 def test_summary_missing_fails():
     log = (CASES / "logic_fail.log").read_text()
     with pytest.raises(LogicError, match="no summary"):
-        summary(log.replace("logic checks 45584 failed 3\n", ""))
+        summary(log.replace("logic checks 410350 failed 3\n", ""))
 
 
 def test_summary_short_run_fails():
-    with pytest.raises(LogicError, match="not 45584"):
-        summary("logic checks 22792 failed 0\n")
+    with pytest.raises(LogicError, match="not 410350"):
+        summary("logic checks 205175 failed 0\n")
 
 
 def test_summary_count_disagrees_fails():
