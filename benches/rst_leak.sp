@@ -1,5 +1,6 @@
 * rst_leak -- the off reset switches' leak into VN and VP against a stack's current, and the bias switches' leak
-* chott_bpf alone (no sensor, no tone), running (RSTB and PDB high), biased from the mirror
+* chott_bpf alone (no sensor, no tone), running (RSTB and PDB high, PARK and STL low: the
+* settle phase over), biased from the mirror
 * at 1 uA. VN, VP and BPO are held at VCM through series sources, so each stack sits at zero
 * bias and the DC current in the VN source is what the off switches put into VN (with the
 * share of the middle node's switch that reaches VN through four of the stack's seven
@@ -20,7 +21,9 @@ Vvp   vp    vcm 0 ac 0
 Vbpo  bpo   vcm 0 ac 0
 Vrstb rstb  0   {vdd}
 Vpdb  pdb   0   {vdd}
-Xbpf  vdd 0 vcm vn vp bpo vbp rstb pdb pl chott_bpf
+Vpark park  0   0
+Vstl  stl   0   0
+Xbpf  vdd 0 vcm vn vp bpo vbp rstb pdb pl park stl chott_bpf
 Btemp temperature 0 v = temper
 
 .control

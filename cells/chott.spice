@@ -4,21 +4,23 @@
 * line SENS_REF_i. IREF is the mirror's diode node (VBP); the tails of the band-pass and the
 * buffer mirror from it. REFO is the mux's SENS_REF bus, the tester's Kelvin reference.
 * chott_channel brings out both feedback loops (FB of the buffer, VN on either side) so
-* the stability benches can break them; chott closes them.
+* the stability benches can break them, and the settle timer's output (STLT) apart from the
+* logic's input (STLD) so a bench can hold the settle phase; chott closes all three.
 * The switch drivers are a level above their kit cells, which the sign-off netlist gives
 * extracted, so they come in here rather than from the sign-off netlist.
 .include chott_ctrl.spice
 
 .subckt chott_channel VDD VSS IREF VCM SENSE0 SENSE1 SENSE2 SENSE3 SENS_REF0 SENS_REF1
-+ SENS_REF2 SENS_REF3 D5 D4 D3 D2 D1 D0 SEL SS1 SS0 RST PD OUT REFO FB VN VN_OTA
++ SENS_REF2 SENS_REF3 D5 D4 D3 D2 D1 D0 SEL SS1 SS0 RST PD OUT REFO FB VN VN_OTA STLT STLD
 XMIRROR VDD IREF SENSE0 SENSE1 SENSE2 SENSE3 chott_mirror
 XMUX    SENSE0 SENSE1 SENSE2 SENSE3 SENS_REF0 SENS_REF1 SENS_REF2 SENS_REF3 SENSE REFO
 +       M3 M2 M1 M0 PUB PL VDD VSS chott_mux
-XBPF    VDD VSS VCM VN_OTA VP BPO IREF RSTB PDB PL chott_bpf
+XBPF    VDD VSS VCM VN_OTA VP BPO IREF RSTB PDB PL PARK STL chott_bpf
 XARRAY  SENSE REFO VN VP BPO VCM S5 S4 S3 S2 S1 S0 SB5 SB4 SB3 SB2 SB1 SB0 VSS chott_array
 XBUF    VDD VSS SENSE BPO FB SELI SELB OUT IREF PDI chott_buf
-XCTRL   D5 D4 D3 D2 D1 D0 SEL SS1 SS0 RST PD S5 S4 S3 S2 S1 S0 SB5 SB4 SB3 SB2 SB1 SB0 SELI SELB
-+       M3 M2 M1 M0 PUB RSTB PDI PDB VDD VSS chott_ctrl
+XCTRL   D5 D4 D3 D2 D1 D0 SEL SS1 SS0 RST PD PORD HOLDD STLD S5 S4 S3 S2 S1 S0 SB5 SB4 SB3 SB2
++       SB1 SB0 SELI SELB M3 M2 M1 M0 PUB RSTB PDI PDB PARK RSTI STL VDD VSS chott_ctrl
+XHOLD   VDD VSS IREF PDI PARK RSTI PORD HOLDD STLT chott_hold
 
 * ESTIMATED TOP-LEVEL WIRE LOADS
 * Routing between the blocks, which stays a schematic; the drawn cells' own wiring comes
@@ -36,5 +38,5 @@ CWBIAS  IREF     VSS 20f
 .subckt chott VDD VSS IREF VCM SENSE0 SENSE1 SENSE2 SENSE3 SENS_REF0 SENS_REF1 SENS_REF2
 + SENS_REF3 D5 D4 D3 D2 D1 D0 SEL SS1 SS0 RST PD OUT REFO
 XCHANNEL VDD VSS IREF VCM SENSE0 SENSE1 SENSE2 SENSE3 SENS_REF0 SENS_REF1 SENS_REF2 SENS_REF3
-+        D5 D4 D3 D2 D1 D0 SEL SS1 SS0 RST PD OUT REFO OUT VN VN chott_channel
++        D5 D4 D3 D2 D1 D0 SEL SS1 SS0 RST PD OUT REFO OUT VN VN STLD STLD chott_channel
 .ends chott

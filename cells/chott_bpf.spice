@@ -1,13 +1,5 @@
-* chott_bpf -- block 3: two-stage Miller OTA with replica-biased pseudo-resistors
-* The pseudo-resistors are lvt PMOS stacks whose gate follows a replica carrying 0.1 nA
-* from VCM, so their conductance is set by a current ratio and not by leakage: fL is 3.7 to
-* 14.6 Hz over the corners. The replica is not a diode: at ff_hot the lvt device needs
-* under 0 V of VSG for 0.1 nA and a diode would leave saturation, so a common-gate loop
-* holds its drain near 0.17 V and moves the gate instead. Each stack sits in its own
-* well, tied to its middle node: a well on BPO put the VN diffusion's junction (0.8 fF)
-* beside C2. RSTB (low: reset) and PDB (low: power-down) come from chott_ctrl; PL is the
-* bias chain's 0.1 nA PMOS diode, which chott_mux mirrors.
-.subckt chott_bpf VDD VSS VCM VN VP BPO VBP RSTB PDB PL
+* chott_bpf -- block 3: two-stage Miller OTA with replica-biased pseudo-resistors and a settle phase
+.subckt chott_bpf VDD VSS VCM VN VP BPO VBP RSTB PDB PL PARK STL
 
 * FIRST STAGE
 * tail: 50 mirror units, 1 uA; a single long-L device leaves 0.5 V headroom at ss_cold
@@ -48,12 +40,11 @@ XMBD3 nc   vbn nd2 VSS sky130_fd_pr__nfet_01v8     W=0.42 L=10 ad=0.12 as=0.12 p
 XMBD4 nd2  vbn VSS VSS sky130_fd_pr__nfet_01v8     W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * PSEUDO-RESISTOR BIAS
-* Currents are set by unit ratios; the nfet units (W=1 L=10) and the replica (lvt W=20
-* L=1) sit in deep weak inversion (tables/gmid_nfet_01v8.txt, gmid_pfet_01v8_lvt.txt).
 * 10 nA: two mirror units in series
 XMB1  b1   VBP VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMB2  nd   VBP b1  VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* nd: the diode, ten units in parallel at 1 nA each
+* nd: the diode, ten W=1 L=10 units in parallel at 1 nA each, deep weak inversion
+* (tables/gmid_nfet_01v8.txt); every current below is a unit ratio from it
 XMND  nd   nd  VSS VSS sky130_fd_pr__nfet_01v8     W=1 L=10 m=10 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * reference sink at yr: 0.2 nA, five units in series against the diode's ten in parallel
 XMK1  yr   nd  k1  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -72,22 +63,25 @@ XML7  l6   nd  l7  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2
 XML8  l7   nd  l8  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XML9  l8   nd  l9  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XML10 l9   nd  VSS VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* the PMOS pair is the mirror's unit; only the 0.1 nA it passes matters. PL is a port:
-* chott_mux mirrors it for the SENS_REF pull-up
+* PMOS diode of the 0.1 nA, a mirror unit; PL is a port, chott_mux mirrors it for the
+* SENS_REF pull-up
 XMPD  PL   PL  VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPL  vg   PL  VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* replica: W/L 20 in deep weak inversion, source and well on VCM, drain held low at yr
+* replica, not a diode: at ff_hot the lvt device needs under 0 V of VSG for 0.1 nA and a
+* diode would leave saturation; W/L 20 in deep weak inversion, source and well on VCM,
+* drain held low at yr
 XMR   yr   vg  VCM VCM sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-* common gate: carries the 0.1 nA difference and turns the replica's current error
-* into vg; at ~800 times below the diode's current density it holds yr at 0.16 to 0.19 V,
-* which leaves the replica 0.3 V of VSD. The loop through vg crosses over near 8 kHz with
-* 73.6 to 75.5 deg of margin over the corners (design notes).
+* common gate: carries the 0.1 nA difference and turns the replica's current error into
+* vg; ~800 times below the diode's current density it holds yr at 0.16 to 0.19 V, 0.3 V
+* of VSD for the replica. The loop through vg crosses over near 8 kHz with 73.6 to 75.5 deg
+* of margin over the corners (design notes).
 XMCG  vg   nd  yr  VSS sky130_fd_pr__nfet_01v8     W=10 L=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * PSEUDO-RESISTORS
 * seven lvt units W=0.42 L=10 in series act as one W/L = 0.006 device: 1/3300 of the
 * replica by size, ~50 fA forward current at tt (narrow devices conduct more than their
-* W/L), ~0.5 TOhm, fL ~ 4 Hz with C2
+* W/L), ~0.5 TOhm, fL 3.7 to 14.6 Hz with C2 over the corners. The well is the middle node
+* f4: a well on BPO put the VN diffusion's junction (0.8 fF) beside C2.
 XMF1  VN   vg  f1  f4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMF2  f1   vg  f2  f4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMF3  f2   vg  f3  f4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -104,6 +98,79 @@ XMG5  g4   vg  g5  g4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd
 XMG6  g5   vg  g6  g4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMG7  g6   vg  VCM g4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* SETTLE BIAS
+* two copies of the replica loop, one for each settle stack's gate, so vg never moves
+* P side, vr: as XMPL, XMR, XMCG and XMK1..5. The copy replica is 17 units of the P
+* stacks' own W=1 L=1 shape, so a stack's conductance is the loop's 0.1 nA over
+* (17 x 3) Vt with no shape factor between them
+XSPL  vr   PL  VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSR   ys   vr  VCM VCM sky130_fd_pr__pfet_01v8_lvt W=1 L=1 m=17 mult=17 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSCG  vr   nd  ys  VSS sky130_fd_pr__nfet_01v8     W=10 L=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XSK1  ys   nd  q1  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSK2  q1   nd  q2  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSK3  q2   nd  q3  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSK4  q3   nd  q4  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSK5  q4   nd  VSS VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* N side, vrn: the same loop mirrored. Its replica is 18 lvt nfet units W=1 L=1 in an
+* isolated p-well on VCM (deep n-well on VDD), as are the N stacks; against the stacks'
+* W=0.42 L=10 units it sets each N stack to a tenth of a P stack
+XNR   yn   vrn VCM VCM sky130_fd_pr__nfet_01v8_lvt W=1 L=1 m=120 mult=120 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* common gate on VBP: some 1e5 times below the mirror unit's current density it holds yn
+* about 0.4 V under VDD
+XNCG  vrn  VBP yn  VDD sky130_fd_pr__pfet_01v8     W=10 L=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* 0.2 nA source at yn: two units of the PL diode
+XNS   yn   PL  VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 m=2 mult=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 0.1 nA sink from vrn: ten nd units in series, as XML1..10
+XNK1  vrn  nd  n1  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNK2  n1   nd  n2  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNK3  n2   nd  n3  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNK4  n3   nd  n4  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNK5  n4   nd  n5  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNK6  n5   nd  n6  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNK7  n6   nd  n7  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNK8  n7   nd  n8  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNK9  n8   nd  n9  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNK10 n9   nd  VSS VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.2 pF on each gate node: the stacks' gates stay at AC ground in the phase, and the
+* charge of vs and vsn at the phase's start moves vr and vrn less
+XSC   vr   VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+
+* SETTLE STACKS
+* in parallel with the pseudo-resistors during the settle phase (STL high), fL 100 to
+* 400 Hz with C2. A PMOS stack alone conducts exponentially only while BPO is above VN,
+* and below it no more than its forward current, so a step down slews at fL x Vt (20 to
+* 30 mV/ms). An NMOS stack beside it at a tenth of its conductance conducts
+* exponentially the other way; at a tenth it leaves the 0.5 K tone's rectified offset
+* near the pseudo-resistors' own, so the phase settles where BPO rests after it. Each
+* stack is three lvt units in its own well on VCM, so no node floats once it is off and
+* neither end has a biased junction
+XSF1  VN   vs  sf1 VCM sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSF2  sf1  vs  sf2 VCM sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSF3  sf2  vs  BPO VCM sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNF1  VN   vsn nf1 VCM sky130_fd_pr__nfet_01v8_lvt W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNF2  nf1  vsn nf2 VCM sky130_fd_pr__nfet_01v8_lvt W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNF3  nf2  vsn BPO VCM sky130_fd_pr__nfet_01v8_lvt W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* their twins on the + side, so each gate's edge reaches VN and VP alike
+XSG1  VP   vs  sg1 VCM sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSG2  sg1  vs  sg2 VCM sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSG3  sg2  vs  VCM VCM sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNG1  VP   vsn ng1 VCM sky130_fd_pr__nfet_01v8_lvt W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNG2  ng1  vsn ng2 VCM sky130_fd_pr__nfet_01v8_lvt W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNG3  ng2  vsn VCM VCM sky130_fd_pr__nfet_01v8_lvt W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* gate switches: while STL is high vs follows vr and vsn follows vrn; at the phase's end vs
+* goes to VDD and vsn to VSS on limited currents (a mirror unit, 20 nA, and an nd unit,
+* 1 nA), so the gates' edges, some 2 and 15 us long, put no spike on VCM and vg through
+* the stacks' gate capacitance
+XSP   vs   STL vr  VSS sky130_fd_pr__nfet_01v8     W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSUB  su   VBP VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSU   vs   STL su  VDD sky130_fd_pr__pfet_01v8     W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNP   vsn  STL vrn VSS sky130_fd_pr__nfet_01v8     W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNDB  sd   nd  VSS VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XND   vsn  stlb sd VSS sky130_fd_pr__nfet_01v8     W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* STL inverted here
+XSIN  stlb STL VSS VSS sky130_fd_pr__nfet_01v8     W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSIP  stlb STL VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * RESET
 * While RSTB is low, VN, VP, the middle nodes of both stacks and BPO are pinned to VCM, and
 * no loop closes around the OTA.
@@ -114,17 +181,20 @@ XMG7  g6   vg  VCM g4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd
 * pair sees as common mode.
 XRN   VN   RSTB VCM VCM sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRP   VP   RSTB VCM VCM sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* middle nodes: f4 and g4 carry the stacks' wells, about 55 fF each (the low corner's
-* peaking), mostly gate to bulk on vg; any move of vg drags them, and they empty into VN
-* over the stack's own tens of ms. Minimum lvt switches: f4 moves 1.7 mV at release
-* (0.1 fC).
+* middle nodes: f4 and g4 carry the stacks' wells, about 55 fF each, mostly gate to bulk on
+* vg, and empty into VN over the stack's own tens of ms; minimum lvt switches, f4 moves
+* 1.7 mV at release (0.1 fC)
 XRF   f4   RSTB VCM VCM sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRG   g4   RSTB VCM VCM sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* BPO: the open-loop OTA drives up to 1.5 uA into it while pinned, and the level BPO holds
-* when VN is freed is the level it returns to, so an nfet: 1.2 kOhm at ss_cold (1.8 mV at
-* 1.5 uA). Its gate is RSTB inverted three times by L = 1.5 inverters, so BPO is freed
-* 1.9 to 3.4 ns after VN and VP (2.3 ns or more with a 1 ns RC edge on RSTB).
+* BPO: the open-loop OTA drives up to 1.5 uA into it while pinned, and BPO returns to the
+* level it holds when VN is freed, so an nfet: 1.2 kOhm at ss_cold (1.8 mV at 1.5 uA)
 XRO   BPO  rsto VCM VSS sky130_fd_pr__nfet_01v8     W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* first stage's output held on its mirror's diode with BPO: the open-loop OTA then sits
+* balanced instead of at a rail, so BPO starts from its small-signal state and does not
+* overshoot at release, and VCM carries only the second stage's mismatch current
+XRC   o1   rsto o1n VSS sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* BPO's gate is RSTB inverted three times at L = 1.5 um: BPO is freed 1.9 to 3.4 ns after
+* VN and VP (2.3 ns or more with a 1 ns RC edge on RSTB)
 XRD1N rstd RSTB VSS VSS sky130_fd_pr__nfet_01v8     W=0.42 L=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRD1P rstd RSTB VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRD2N rste rstd VSS VSS sky130_fd_pr__nfet_01v8     W=0.42 L=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -132,18 +202,16 @@ XRD2P rste rstd VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=1.5 ad=0.12 as=0.12
 XRD3N rsto rste VSS VSS sky130_fd_pr__nfet_01v8     W=0.42 L=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRD3P rsto rste VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* POWER-DOWN
+* POWER-DOWN AND POWER-ON PARK
 * VBP to VDD while PDB is low: the reference current goes to VDD, and every mirror, tail and
 * source built on VBP stops, the pseudo-resistor bias with them (10 nA into nd)
 XPV   VBP  PDB  VDD VDD sky130_fd_pr__pfet_01v8     W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* vg parked at VCM, not VDD: with the middle nodes pinned, vg drives 0.33 pF, and from VDD
-* 0.1 nA brought it down in 4.5 ms, past the 1 ms of RST. From VCM it moves at most 0.19 V
-* (0.31 V at ss_cold to 0.68 V at ff_hot) and is within 1.2 mV of rest when RST falls; the
-* stacks, pinned at both ends and in the middle, hold every inner node at VCM in power-down.
-* nfet at L = 4: off, its gate sits 0.3 V or more below both ends; 0.07 pA at ff_hot, its
-* drain junction (rst_leak)
-XPG   vg   pdl  VCM VSS sky130_fd_pr__nfet_01v8     W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* its gate: PDB inverted here, high in power-down
-XPIN  pdl  PDB  VSS VSS sky130_fd_pr__nfet_01v8     W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPIP  pdl  PDB  VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* vg parked at VCM while PARK is high (power-down and the power-on hold): from VCM it has
+* at most 0.19 V to travel to rest (0.31 V at ss_cold to 0.68 V at ff_hot), 0.6 ms on
+* 0.1 nA into the stacks' 0.33 pF. nfet at L = 4: off, its gate sits 0.3 V or more below
+* both ends, 0.07 pA at ff_hot through its drain junction (rst_leak)
+XPG   vg   PARK VCM VSS sky130_fd_pr__nfet_01v8     W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the settle bias parked alike
+XPS   vr   PARK VCM VSS sky130_fd_pr__nfet_01v8     W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPN   vrn  PARK VCM VSS sky130_fd_pr__nfet_01v8     W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends chott_bpf

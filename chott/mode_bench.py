@@ -1,16 +1,7 @@
-"""Mode benches of the read-out, each one ngspice session with the production trim of the
-sensors it uses:
-
-  change   a tester's sensor change: sensor 0 selected and settled, then SS 0 -> 3 and D
-           to sensor 3's code together, RST held 1 ms; sensor 3 sits 30 mV below sensor 0
-           (its tile 20 K warmer, and mismatch) and carries the 0.5 K tone and its aggressor
-  wakeup   settled in power-down, then PD falls with RST held 1 ms; sensor 0 selected at
-           its code, carrying the 0.5 K tone and its aggressor
-
-Each prints BPO's settling (one-cycle average within 20 mV of rest), the tone's settling
-(one-cycle amplitude at OUT within 1% of its settled value), both in ms after RST falls,
-and the step at RST's release.
-"""
+"""Mode events of the read-out in one ngspice session per corner or mismatch sample, after
+the production trim of the sensor they use: a sensor and code change under RST, a wake-up
+from power-down and a power-up from 0 V. Sensor 3 carries the 0.5 K tone and its aggressor,
+and each event's reset ends on the tone's worst peak."""
 import math
 import os
 import sys
@@ -29,19 +20,24 @@ IREF_A = 1e-6          # the bench reference of benches/sources.inc
 TONE_K = 0.5
 TONE_HZ = 1000.0
 STEP_S = 5e-6          # 200 points a cycle
-PIN_EDGE_S = 20e-9     # SS, D, RST and PD from the tester through their 1 kOhm
+PIN_EDGE_S = 20e-9     # SS, D, SEL, RST and PD from the tester through their 1 kOhm
 AGG_EDGE_S = 5e-9      # the aggressor's rise and fall
-START_S = 2e-3         # the change (or PD's fall) on a tone zero crossing, two cycles in
-HOLD_S = 1e-3          # RST held by the tester: RST falls on a zero crossing too
-RECORD_S = 150e-3      # after RST falls: BPO's rest is the end of the record
-WAVEFORM_S = 20e-3     # after RST falls, written for the datasheet plot
+RAMP_S = 10e-6         # the supply's rise at power-up
+START_S = 2e-3         # earliest change, two cycles into the tone
+HOLD_S = 1e-3          # RST held by the tester
+AFTER_S = 16e-3        # record after the reset ends: the phase, then the tone settled
+SCOUT_S = 4e-3         # a wake-up's or power-up's reset ends within this, tone off
+REST_RECORD_S = 150e-3 # the long record that checks the phase's rest, outside CI
+WAVEFORM_S = 20e-3     # after the start, written for the datasheet plot
 BAND_V = 20e-3
 TOLERANCE = 0.01
-REST_CYCLES = 10
-REST_SPREAD_V = 2e-3   # a tenth of the band over the last ten cycles
-TONE_CYCLES = 20       # the settled tone: lock-in over the last 20 cycles
+PHASE_REST_CYCLES = 2  # the phase's last whole cycles give the rest
+PHASE_REST_SPREAD_V = 1e-3
+LONG_REST_CYCLES = 10
+LONG_REST_SPREAD_V = 0.2e-3
+TONE_CYCLES = 5        # the settled tone: lock-in over the record's last cycles, after the phase
 OFFSET_V = -30e-3      # sensor 3 against sensor 0: 20 K x -1.35 mV/K, and 3 mV of mismatch
-FROM_SENSOR, TO_SENSOR = 0, 3
+FROM_SENSOR, SENSOR = 0, 3
 
 DECK = """* {title}
 .include {header}
@@ -56,11 +52,15 @@ Xchott vdd 0 iref vcm sense0 sense1 sense2 sense3 sens_ref0 sens_ref1 sens_ref2 
 .end
 """
 TITLES = {
-    "change": "change -- sensor change 0 to 3 under RST: BPO's settle, the tone's settle, the step",
-    "wakeup": "wakeup -- wake-up from power-down under RST: the tone's settle, BPO's settle",
+    "modes": "modes -- sensor and code change, wake-up and power-up: BPO's and the tone's settle",
+    "onset": "onset -- the tester starts toggling tile 0: BPO's settle and the tone's settle",
 }
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 BPO = "v(xchott.xchannel.bpo)"
+VG = "v(xchott.xchannel.xbpf.vg)"
+STL = "v(xchott.xchannel.stl)"
+RSTI = "v(xchott.xchannel.rsti)"
+RECORDED = ("time", BPO, "v(out)", "v(vcm)", "v(rst)", VG, STL, RSTI)
 
 
 class ModeBenchError(RuntimeError):
@@ -123,6 +123,11 @@ def pin(session, source, before, after, at_s):
                     f"{at_s + PIN_EDGE_S!r} {after!r} ]")
 
 
+def steady_pin(session, source, level):
+    session.command(f"alter {source} dc = {level!r}")
+    session.command(f"alter @{source}[pwl] = [ 0 {level!r} 1 {level!r} ]")
+
+
 def pulse_pin(session, source, rise_s, fall_s):
     """A tester pin low, high from rise_s to fall_s, low again."""
     high = supply()
@@ -172,132 +177,234 @@ def sensor_st(session, sensor, t):
     return (sense[2] - sense[0]) / 2 - r_sense * (current[2] - current[0]) / 2, r_sense
 
 
-def tone_on(session, sensor, st_sensor):
-    """The 0.5 K tone on sensor's tile, its aggressor a full-swing square wave in phase:
-    the tone is ST x dT with ST negative, so SENSE falls as the tile heats and the
-    aggressor rises. Both start at t = 0 on a zero crossing."""
-    amplitude = TONE_K * st_sensor
+def tones(session, sensor, amplitude):
+    """The tone on sensor's tile and its aggressor, a full-swing square wave in phase, both
+    from t = 0 on a zero crossing; an amplitude of 0 turns both off."""
     period = 1 / TONE_HZ
+    high = supply() if amplitude else 0.0
     session.command(f"alter @vtone{sensor}[sin] = [ 0 {amplitude!r} {TONE_HZ!r} ]")
-    session.command(f"alter @vagg{sensor}[pulse] = [ 0 {supply()!r} 0 {AGG_EDGE_S!r} "
+    session.command(f"alter @vagg{sensor}[pulse] = [ 0 {high!r} 0 {AGG_EDGE_S!r} "
                     f"{AGG_EDGE_S!r} {period / 2 - AGG_EDGE_S!r} {period!r} ]")
+
+
+def tone_on(session, sensor, st_sensor):
+    """The 0.5 K tone: ST x dT with ST negative, so SENSE falls as the tile heats and the
+    aggressor rises."""
+    amplitude = TONE_K * st_sensor
+    tones(session, sensor, amplitude)
     print(f"tone: {TONE_K} K x {1000 * abs(st_sensor):.4f} mV/K (sensor-only ST) = "
           f"{1000 * abs(amplitude):.4f} mV on Vtone{sensor}; Vagg{sensor} 0 to {supply():g} V "
           f"in phase, {AGG_EDGE_S * 1e9:g} ns edges, through the line's 0.04 fF")
     return amplitude
 
 
-# RECORD AND MEASUREMENT
+def worst_release(offset_v, amplitude_v, after_s, f_hz=TONE_HZ):
+    """The first time at or after after_s at which the tone A sin(2 pi f t) at SENSE sits on
+    the peak whose sign is the offset's: RST stores the tone's value there, and the loop
+    adds the OTA's offset with the same sign at BPO, so the two steps add."""
+    for name, value in (("offset", offset_v), ("amplitude", amplitude_v), ("time", after_s),
+                        ("frequency", f_hz)):
+        if not math.isfinite(value):
+            raise ModeBenchError(f"the {name} {value!r} is not a finite number")
+    if amplitude_v == 0 or f_hz <= 0:
+        raise ModeBenchError(f"a tone of {amplitude_v!r} V at {f_hz!r} Hz has no peak")
+    period = 1 / f_hz
+    # sin = +1 a quarter period in, -1 three quarters in
+    quarter = 0.25 if (offset_v >= 0) == (amplitude_v > 0) else 0.75
+    count = math.ceil((after_s / period - quarter) * (1 - 1e-12))
+    return (count + quarter) * period
 
-def transient(session, stop_s):
-    """The record: RST's pin on the simulator's own steps (its edge is 20 ns), BPO, OUT
-    and VCM on a uniform grid."""
-    session.command(f"tran {STEP_S!r} {stop_s!r} 0 {STEP_S!r}")
-    record = {"release": modes.falling_edge(session.vector("time"), session.vector("v(rst)"),
-                                            supply() / 2)}
-    session.command(f"linearize {BPO} v(out) v(vcm)")
-    record.update({name: np.array(session.vector(name))
-                   for name in ("time", BPO, "v(out)", "v(vcm)")})
-    return record
+
+# RECORD
+
+def transient(session, stop_s, uic=False):
+    """The record on a uniform grid: BPO, OUT, VCM, the RST pin, vg, and the internal reset
+    and settle phase as they reach the band-pass."""
+    session.command(f"tran {STEP_S!r} {stop_s!r} 0 {STEP_S!r}{' uic' if uic else ''}")
+    session.command(f"linearize {' '.join(RECORDED[1:])}")
+    return {name: np.array(session.vector(name)) for name in RECORDED}
 
 
-def settling(record, run):
-    """BPO's and the tone's settling after RST falls: figures in ms and mV."""
+def falls(record, name, after_s=0.0):
+    """Time of the last fall of a logic node through VDD/2 after after_s."""
     t = record["time"]
-    release = record["release"]
-    bpo = modes.cycles(t, record[BPO], release, TONE_HZ)
-    out = modes.cycles(t, record["v(out)"], release, TONE_HZ)
-    rest = modes.rest(bpo, REST_CYCLES, REST_SPREAD_V)
+    keep = t >= after_s
+    return modes.falling_edge(t[keep], record[name][keep], supply() / 2)
+
+
+def phase_rest(bpo_cycles, release_s, phase_end_s):
+    """BPO's rest from the settle phase's own steady state: the mean of the last whole cycles
+    of the phase, which must agree within PHASE_REST_SPREAD_V. V."""
+    inside = [c for c in bpo_cycles if c.start + 1 / TONE_HZ <= phase_end_s + 1e-9]
+    if len(inside) < PHASE_REST_CYCLES + 1:
+        raise ModeBenchError(f"the settle phase holds {len(inside)} whole cycles after the reset "
+                             f"ends at {1e3 * release_s:.3f} ms (it ends at "
+                             f"{1e3 * phase_end_s:.3f} ms): too short to reach its steady state")
+    try:
+        return modes.rest(inside, PHASE_REST_CYCLES, PHASE_REST_SPREAD_V)
+    except modes.ModeError as error:
+        raise ModeBenchError(f"the settle phase did not reach its steady state: {error}") from None
+
+
+def settling(record, event, start_s, release_s, run):
+    """Figures of one event: times after start_s (RST's fall, or the supply's ramp), rest
+    from the settle phase, the settled tone from the record's last cycles."""
+    t = record["time"]
+    phase_end = falls(record, STL, release_s)
+    bpo_from_release = modes.cycles(t, record[BPO], release_s, TONE_HZ)
+    rest = phase_rest(bpo_from_release, release_s, phase_end)
+    bpo = modes.cycles(t, record[BPO], start_s, TONE_HZ)
+    out = modes.cycles(t, record["v(out)"], start_s, TONE_HZ)
+    if out[-TONE_CYCLES].start < phase_end + 1 / TONE_HZ:
+        raise ModeBenchError(f"the {event} record ends {1e3 * (t[-1] - phase_end):.2f} ms after the "
+                             f"settle phase: under {TONE_CYCLES + 1} cycles to read the tone in")
     tail = t >= out[-TONE_CYCLES].start - 0.5 * STEP_S
     settled = lockin.demodulate(t[tail], record["v(out)"][tail], TONE_HZ).amplitude
-    step = modes.step(bpo, rest)
-    with open(run / "settling.csv", "w") as output:
+    with open(run / f"{event}_settling.csv", "w") as output:
         output.write("cycle_start_ms,bpo_average_mv,out_amplitude_mv\n")
-        output.writelines(f"{1e3 * (b.start - release):.3f},{1e3 * b.average:.4f},"
+        output.writelines(f"{1e3 * (b.start - start_s):.3f},{1e3 * b.average:.4f},"
                           f"{1e3 * o.amplitude:.5f}\n" for b, o in zip(bpo, out))
-    # waveforms for the datasheet plot: from the start to 20 ms after RST falls, every
-    # fourth point
-    shown = np.flatnonzero(t <= release + WAVEFORM_S)[::4]
-    with open(run / "waveform.csv", "w") as output:
-        output.write("time_after_release_ms,bpo_mv,out_mv\n")
-        output.writelines(f"{1e3 * (t[i] - release):.4f},{1e3 * record[BPO][i]:.4f},"
+    shown = np.flatnonzero((t >= start_s - 2 * HOLD_S) & (t <= start_s + WAVEFORM_S))[::4]
+    with open(run / f"{event}_waveform.csv", "w") as output:
+        output.write("time_after_start_ms,bpo_mv,out_mv\n")
+        output.writelines(f"{1e3 * (t[i] - start_s):.4f},{1e3 * record[BPO][i]:.4f},"
                           f"{1e3 * record['v(out)'][i]:.4f}\n" for i in shown)
     return {
-        "release_ms": 1e3 * release,
-        "rest_vcm_mv": 1e3 * (rest - float(np.mean(record["v(vcm)"][t >= bpo[-REST_CYCLES].start]))),
-        "step_signed_mv": 1e3 * step,
-        "step_mv": 1e3 * abs(step),
-        "settle_ms": 1e3 * modes.settle_time(bpo, rest, BAND_V),
-        "tone_settled_mv": 1e3 * settled,
-        "sens_settled_mv_per_k": 1e3 * settled / TONE_K,
-        "tone_first_err_pct": 100 * (out[0].amplitude / settled - 1),
-        "tone_ms": 1e3 * modes.tone_time(out, settled, TOLERANCE),
+        f"{event}_release_ms": 1e3 * (release_s - start_s),
+        f"{event}_phase_ms": 1e3 * (phase_end - release_s),
+        f"{event}_rest_vcm_mv": 1e3 * (rest - float(np.mean(record["v(vcm)"][t >= phase_end]))),
+        f"{event}_first_mv": 1e3 * (bpo_from_release[0].average - rest),
+        f"{event}_settle_ms": 1e3 * modes.settle_time(bpo, rest, BAND_V),
+        f"{event}_tone_settled_mv": 1e3 * settled,
+        f"{event}_tone_ms": 1e3 * modes.tone_time(out, settled, TOLERANCE),
     }
 
 
-# BENCHES
+# EVENTS
 
-def change(session, run, t_op, k, table):
-    figures = {}
-    codes = {}
-    for sensor in (FROM_SENSOR, TO_SENSOR):
-        result, v1, v2 = sensor_code(session, sensor, t_op, k, table)
-        codes[sensor] = result.code
-        figures[f"code{sensor}"] = result.code
-        figures[f"read{sensor}_0c_mv"] = 1e3 * v1
-        figures[f"read{sensor}_70c_mv"] = 1e3 * v2
-    st, r_sense = sensor_st(session, TO_SENSOR, t_op)
-    figures[f"st_sensor{TO_SENSOR}_mv_per_k"] = -1e3 * st
-    figures[f"r_sense{TO_SENSOR}_mohm"] = r_sense / 1e6
-
-    # THE TESTER'S STATE: sensor 0 at its code, SEL = 1, settled
+def change_record(session, codes, release, after_s):
+    """From the trim's reads (sensor 0, code 0, SEL = 0) to sensor 3's tone: SS, D and SEL
+    change together as RST rises, and RST falls 1 ms later at release."""
     high = supply()
-    session.command(f"alter vstep{TO_SENSOR} dc = {OFFSET_V!r}")
-    session.command(f"alter @vstep{TO_SENSOR}[pwl] = [ 0 {OFFSET_V!r} 1 {OFFSET_V!r} ]")
-    print(f"sensor {TO_SENSOR}: {1e3 * OFFSET_V:g} mV in series with its source (Vstep{TO_SENSOR}), "
-          f"its tile 20 K warmer than sensor {FROM_SENSOR}'s, with mismatch")
-    tone_on(session, TO_SENSOR, st)
-    set_code(session, codes[FROM_SENSOR], 1)
-    for name, bit in (("vss1", 1), ("vss0", 0)):
-        pin(session, name, high * ((FROM_SENSOR >> bit) & 1), high * ((TO_SENSOR >> bit) & 1),
-            START_S)
-    for bit in range(6):
-        pin(session, f"vd{bit}", high * ((codes[FROM_SENSOR] >> bit) & 1),
-            high * ((codes[TO_SENSOR] >> bit) & 1), START_S)
-    pulse_pin(session, "vrst", START_S, START_S + HOLD_S)
-    operating_point(session)
-    figures["bpo_start_vcm_mv"] = 1e3 * (session.value(BPO) - session.value("v(vcm)"))
-
-    # SS AND D CHANGE, RST HELD 1 MS
-    record = transient(session, START_S + HOLD_S + RECORD_S)
-    figures.update(settling(record, run))
-    return figures
-
-
-def wakeup(session, run, t_op, k, table):
-    figures = {}
-    result, v1, v2 = sensor_code(session, FROM_SENSOR, t_op, k, table)
-    figures[f"code{FROM_SENSOR}"] = result.code
-    st, r_sense = sensor_st(session, FROM_SENSOR, t_op)
-    figures[f"st_sensor{FROM_SENSOR}_mv_per_k"] = -1e3 * st
-    figures[f"r_sense{FROM_SENSOR}_mohm"] = r_sense / 1e6
-
-    # SETTLED IN POWER-DOWN: sensor 0 at its code, SEL = 1, PD = 1
-    high = supply()
-    set_code(session, result.code, 1)
+    begin = release - HOLD_S
+    set_code(session, 0, 0)
     set_sensor(session, FROM_SENSOR)
-    tone_on(session, FROM_SENSOR, st)
-    pin(session, "vpd", high, 0.0, START_S)
-    pulse_pin(session, "vrst", START_S, START_S + HOLD_S)
+    steady_pin(session, "vpd", 0.0)
+    for name, bit in (("vss1", 1), ("vss0", 0)):
+        pin(session, name, high * ((FROM_SENSOR >> bit) & 1), high * ((SENSOR >> bit) & 1), begin)
+    for bit in range(6):
+        pin(session, f"vd{bit}", 0.0, high * ((codes[SENSOR] >> bit) & 1), begin)
+    pin(session, "vsel", 0.0, high, begin)
+    pulse_pin(session, "vrst", begin, release)
     operating_point(session)
-    figures["vg_pd_vcm_mv"] = 1e3 * (session.value("v(xchott.xchannel.xbpf.vg)")
-                                     - session.value("v(vcm)"))
-    figures["out_pd_mv"] = 1e3 * session.value("v(out)")
+    return transient(session, release + after_s)
 
-    # PD FALLS, RST HELD 1 MS
-    record = transient(session, START_S + HOLD_S + RECORD_S)
-    figures.update(settling(record, run))
+
+def change(session, run, codes, amplitude, offset):
+    """The change with RST falling on the tone's worst peak; V(VCM) while RST is held."""
+    tones(session, SENSOR, amplitude)
+    release = worst_release(offset, amplitude, START_S + HOLD_S)
+    record = change_record(session, codes, release, AFTER_S)
+    rst_fall = falls(record, "v(rst)")
+    figures = settling(record, "change", rst_fall, falls(record, RSTI), run)
+    held = (record["time"] > rst_fall - HOLD_S + 0.1e-3) & (record["time"] < rst_fall)
+    vcm = record["v(vcm)"][held] - 0.5
+    figures["vcm_rst_mv"] = 1e3 * float(vcm[np.argmax(np.abs(vcm))])
     return figures
+
+
+def step(session, run, codes, amplitude):
+    """The change with RST falling on a rising zero crossing of the heating: BPO's first
+    whole cycle after it against the phase's rest."""
+    tones(session, SENSOR, amplitude)
+    release = math.ceil((START_S + HOLD_S) * TONE_HZ - 1e-9) / TONE_HZ
+    record = change_record(session, codes, release, AFTER_S)
+    figures = settling(record, "zero", falls(record, "v(rst)"), falls(record, RSTI), run)
+    return {"step_mv": abs(figures["zero_first_mv"]), "step_signed_mv": figures["zero_first_mv"]}
+
+
+def reset_end(session, uic):
+    """A scout record with the tone off: when the internal reset ends after the event at
+    START_S. The power-on hold's timers do not see the tone, so the real record, shifted,
+    ends its reset the same time after the event."""
+    record = transient(session, START_S + SCOUT_S, uic=uic)
+    try:
+        return falls(record, RSTI, START_S) - START_S
+    except modes.ModeError:
+        raise ModeBenchError(f"the internal reset did not end within {1e3 * SCOUT_S:g} ms of "
+                             "the event") from None
+
+
+def wakeup(session, run, codes, amplitude, offset, vg_rest):
+    """Settled in power-down at sensor 3, its code and SEL = 1; PD falls and RST is held
+    1 ms by the tester, and the power-on hold keeps the reset inside until its timers end."""
+    high = supply()
+    set_code(session, codes[SENSOR], 1)
+    set_sensor(session, SENSOR)
+
+    def events(at):
+        pin(session, "vpd", high, 0.0, at)
+        pulse_pin(session, "vrst", at, at + HOLD_S)
+
+    tones(session, SENSOR, 0.0)
+    events(START_S)
+    operating_point(session)
+    delay = reset_end(session, uic=False)
+    release = worst_release(offset, amplitude, START_S + delay)
+    events(release - delay)
+    tones(session, SENSOR, amplitude)
+    operating_point(session)
+    record = transient(session, release + AFTER_S)
+    release = falls(record, RSTI, START_S)
+    figures = settling(record, "wakeup", falls(record, "v(rst)"), release, run)
+    figures["wakeup_hold_ms"] = 1e3 * delay
+    figures["wakeup_vg_mv"] = 1e3 * (float(np.interp(release, record["time"], record[VG])) - vg_rest)
+    return figures
+
+
+def powerup(session, run, codes, amplitude, offset, vg_rest):
+    """Every node from 0 V, the supply rising in 10 us with RST and PD low, sensor 3 at its
+    code and SEL = 1: the power-on hold parks vg and holds the reset inside."""
+    high = supply()
+    set_code(session, codes[SENSOR], 1)
+    set_sensor(session, SENSOR)
+    steady_pin(session, "vpd", 0.0)
+    steady_pin(session, "vrst", 0.0)
+
+    def ramp(at):
+        session.command(f"alter @vdd[pwl] = [ 0 0 {at!r} 0 {at + RAMP_S!r} {high!r} ]")
+
+    tones(session, SENSOR, 0.0)
+    ramp(START_S)
+    delay = reset_end(session, uic=True)
+    release = worst_release(offset, amplitude, START_S + delay)
+    ramp(release - delay)
+    tones(session, SENSOR, amplitude)
+    record = transient(session, release + AFTER_S, uic=True)
+    release = falls(record, RSTI, START_S)
+    figures = settling(record, "powerup", release - delay, release, run)
+    figures["powerup_hold_ms"] = 1e3 * delay
+    figures["powerup_vg_mv"] = 1e3 * (float(np.interp(release, record["time"], record[VG])) - vg_rest)
+    session.command(f"alter @vdd[pwl] = [ 0 {high!r} 1 {high!r} ]")
+    return figures
+
+
+def long_rest(session, codes, amplitude, offset):
+    """The change with a 150 ms record: the settle phase's rest against BPO's rest at the
+    record's end (outside CI, for the design notes)."""
+    tones(session, SENSOR, amplitude)
+    release = worst_release(offset, amplitude, START_S + HOLD_S)
+    record = change_record(session, codes, release, REST_RECORD_S)
+    release = falls(record, RSTI)
+    cycles = modes.cycles(record["time"], record[BPO], release, TONE_HZ)
+    short = phase_rest(cycles, release, falls(record, STL, release))
+    try:
+        final = modes.rest(cycles, LONG_REST_CYCLES, LONG_REST_SPREAD_V)
+    except modes.ModeError as error:
+        raise ModeBenchError(f"the 150 ms record did not come to rest: {error}") from None
+    vcm = float(np.mean(record["v(vcm)"][-round(LONG_REST_CYCLES / TONE_HZ / STEP_S):]))
+    return {"rest_phase_vcm_mv": 1e3 * (short - vcm), "rest_long_vcm_mv": 1e3 * (final - vcm),
+            "rest_difference_mv": 1e3 * (short - final)}
 
 
 def report(figures):
@@ -307,27 +414,60 @@ def report(figures):
         print(f"{name} = {value:.6g}")
 
 
-def main(bench):
-    if bench not in TITLES:
-        raise SystemExit(f"mode bench: name one of {', '.join(TITLES)}, not {bench!r}")
+def main(arguments):
+    bench = "modes"
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     run = Path(environment("SIGNOFF_DIR"))
     t_op = float(environment("SIGNOFF_TEMP"))
+    corner_run = not os.environ.get("SIGNOFF_SEED")
     supply()
     table = trim.load_table(TABLE)
     k = tomllib.loads(CURVATURE.read_text())["k_v_per_k2"]
     session = start(run, header, netlist, bench)
     session.command(f"option temp={t_op!r}")
     operating_point(session)
-    figures = (change if bench == "change" else wakeup)(session, run, t_op, k, table)
+
+    figures = {}
+    result, v1, v2 = sensor_code(session, SENSOR, t_op, k, table)
+    codes = {SENSOR: result.code}
+    figures[f"code{SENSOR}"] = result.code
+    figures[f"read{SENSOR}_0c_mv"] = 1e3 * v1
+    figures[f"read{SENSOR}_70c_mv"] = 1e3 * v2
+    st, r_sense = sensor_st(session, SENSOR, t_op)
+    figures[f"st_sensor{SENSOR}_mv_per_k"] = -1e3 * st
+    figures[f"r_sense{SENSOR}_mohm"] = r_sense / 1e6
+    session.command(f"alter vstep{SENSOR} dc = {OFFSET_V!r}")
+    session.command(f"alter @vstep{SENSOR}[pwl] = [ 0 {OFFSET_V!r} 1 {OFFSET_V!r} ]")
+    print(f"sensor {SENSOR}: {1e3 * OFFSET_V:g} mV in series with its source (Vstep{SENSOR}), "
+          f"its tile 20 K warmer than sensor {FROM_SENSOR}'s, with mismatch")
+    amplitude = tone_on(session, SENSOR, st)
+
+    # THE OFFSET AT BPO SETS THE WORST PEAK
+    set_code(session, codes[SENSOR], 1)
+    set_sensor(session, SENSOR)
+    operating_point(session)
+    offset = session.value(BPO) - session.value("v(vcm)")
+    vg_rest = session.value(VG)
+    figures["offset_mv"] = 1e3 * offset
+    print(f"BPO - VCM = {1e3 * offset:+.4f} mV at the operating point: each reset ends on the "
+          f"tone's {'positive' if (offset >= 0) else 'negative'} peak at SENSE")
+
+    if "--long-rest" in arguments:
+        figures.update(long_rest(session, codes, amplitude, offset))
+    else:
+        figures.update(change(session, run, codes, amplitude, offset))
+        figures.update(wakeup(session, run, codes, amplitude, offset, vg_rest))
+        figures.update(powerup(session, run, codes, amplitude, offset, vg_rest))
+        if corner_run:
+            figures.update(step(session, run, codes, amplitude))
     session.close()
     report(figures)
 
 
 if __name__ == "__main__":
     try:
-        main(sys.argv[1] if len(sys.argv) > 1 else "")
+        main(sys.argv[1:])
     except (SpiceError, trim.TrimError, lockin.LockinError, modes.ModeError,
             ModeBenchError) as error:
         print(f"mode bench failed: {error}", file=sys.stderr)
