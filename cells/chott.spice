@@ -17,8 +17,10 @@ XMUX    SENSE0 SENSE1 SENSE2 SENSE3 SENS_REF0 SENS_REF1 SENS_REF2 SENS_REF3 SENS
 XBPF    VDD VSS VCM VN_OTA VP BPO IREF RSTB PDB PL chott_bpf
 XARRAY  SENSE REFO VN VP BPO VCM S5 S4 S3 S2 S1 S0 SB5 SB4 SB3 SB2 SB1 SB0 VSS chott_array
 XBUF    VDD VSS SENSE BPO FB SELI SELB OUT IREF PDI chott_buf
-XCTRL   D5 D4 D3 D2 D1 D0 SEL SS1 SS0 RST PD S5 S4 S3 S2 S1 S0 SB5 SB4 SB3 SB2 SB1 SB0 SELI SELB
-+       M3 M2 M1 M0 PUB RSTB PDI PDB VDD VSS chott_ctrl
+XCTRL   D5 D4 D3 D2 D1 D0 SEL SS1 SS0 RST PD PORD HOLDD STLD S5 S4 S3 S2 S1 S0 SB5 SB4 SB3 SB2
++       SB1 SB0 SELI SELB M3 M2 M1 M0 PUB RSTB PDI PDB PARK RSTI STL VDD VSS chott_ctrl
+* the settle timer's output goes straight to the logic as STLD
+XHOLD   VDD VSS IREF PDI PARK RSTI PORD HOLDD STLD chott_hold
 
 * ESTIMATED TOP-LEVEL WIRE LOADS
 * Routing between the blocks, which stays a schematic; the drawn cells' own wiring comes
