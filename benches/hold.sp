@@ -16,7 +16,7 @@ Rsense0 sense0 0 10meg
 Rsense1 sense1 0 10meg
 Rsense2 sense2 0 10meg
 Rsense3 sense3 0 10meg
-Xbpf    vdd 0 vcm vn vp bpo iref rstb pdb pl chott_bpf
+Xbpf    vdd 0 vcm vn vp bpo iref rstb pdb pl park stl chott_bpf
 Cvn     vn  0 2.6p
 Cvp     vp  0 2.6p
 Cbpo_vn bpo vn 32f

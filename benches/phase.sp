@@ -34,7 +34,8 @@ save xchott.bpo xchott.xbpf.vg xchott.xbpf.vs xchott.xbpf.vsn stld vdd vcm
 alter vtone0 acmag = 1
 
 * HEADROOM OF THE BIAS DEVICES IN THE PHASE
-* each loop's replica, common gate, source and the drain-end unit of its sink
+* each loop's replica, common gate, source and the drain-end unit of its sink, and the
+* settle loops' own 0.1 nA diode and its sink
 set worst_device = none
 foreach device xsr xmr
   let margin = 1000*(abs(@m.xchott.xbpf.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xchott.xbpf.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
@@ -52,7 +53,7 @@ foreach device xnr
     set worst_device = $device
   end
 end
-foreach device xscg xsk1 xnk1 xmcg xmk1 xml1
+foreach device xscg xsk1 xnk1 xsl1 xmcg xmk1 xml1
   let margin = 1000*(abs(@m.xchott.xbpf.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xchott.xbpf.{$device}.msky130_fd_pr__nfet_01v8[vdsat]))
   echo {$device}_margin_mv = $&margin
   if margin < headroom
@@ -60,7 +61,7 @@ foreach device xscg xsk1 xnk1 xmcg xmk1 xml1
     set worst_device = $device
   end
 end
-foreach device xspl xncg xns xmpl
+foreach device xspl xncg xns xspd xmpl
   let margin = 1000*(abs(@m.xchott.xbpf.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xchott.xbpf.{$device}.msky130_fd_pr__pfet_01v8[vdsat]))
   echo {$device}_margin_mv = $&margin
   if margin < headroom

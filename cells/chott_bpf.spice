@@ -100,10 +100,23 @@ XMG7  g6   vg  VCM g4 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10 ad=0.12 as=0.12 pd
 
 * SETTLE BIAS
 * two copies of the replica loop, one for each settle stack's gate, so vg never moves
+* their own 0.1 nA PMOS diode, pc, as XML1..10 and XMPD: on PL their three units slowed PL's
+* return from VDD after power-down, and vg's with it
+XSL1  pc   nd  p1  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSL2  p1   nd  p2  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSL3  p2   nd  p3  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSL4  p3   nd  p4  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSL5  p4   nd  p5  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSL6  p5   nd  p6  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSL7  p6   nd  p7  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSL8  p7   nd  p8  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSL9  p8   nd  p9  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSL10 p9   nd  VSS VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSPD  pc   pc  VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * P side, vr: as XMPL, XMR, XMCG and XMK1..5. The copy replica is 17 units of the P
 * stacks' own W=1 L=1 shape, so a stack's conductance is the loop's 0.1 nA over
 * (17 x 3) Vt with no shape factor between them
-XSPL  vr   PL  VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSPL  vr   pc  VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSR   ys   vr  VCM VCM sky130_fd_pr__pfet_01v8_lvt W=1 L=1 m=17 mult=17 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSCG  vr   nd  ys  VSS sky130_fd_pr__nfet_01v8     W=10 L=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XSK1  ys   nd  q1  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -118,8 +131,8 @@ XNR   yn   vrn VCM VCM sky130_fd_pr__nfet_01v8_lvt W=1 L=1 m=120 mult=120 ad=0.2
 * common gate on VBP: some 1e5 times below the mirror unit's current density it holds yn
 * about 0.4 V under VDD
 XNCG  vrn  VBP yn  VDD sky130_fd_pr__pfet_01v8     W=10 L=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-* 0.2 nA source at yn: two units of the PL diode
-XNS   yn   PL  VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 m=2 mult=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 0.2 nA source at yn: two units of the pc diode
+XNS   yn   pc  VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 m=2 mult=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 0.1 nA sink from vrn: ten nd units in series, as XML1..10
 XNK1  vrn  nd  n1  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNK2  n1   nd  n2  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -214,4 +227,13 @@ XPG   vg   PARK VCM VSS sky130_fd_pr__nfet_01v8     W=0.42 L=4 ad=0.12 as=0.12 p
 * the settle bias parked alike
 XPS   vr   PARK VCM VSS sky130_fd_pr__nfet_01v8     W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPN   vrn  PARK VCM VSS sky130_fd_pr__nfet_01v8     W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* PL and pc start at VDD after a supply ramp or power-down, and their own 0.1 nA would take
+* 2 to 4 ms to bring them down to their diodes' level. While PARK is high an nd unit adds
+* 1 nA to each, so both are near their level when the park ends, about 80 mV below it, and
+* rise back on their diodes within a few 0.1 ms. nd is dead in power-down, so these draw
+* nothing there. The switch on PL at L = 4, as XPG, leaks under 1 pA into the 0.1 nA
+XPL1  plk  nd  VSS VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPL2  PL   PARK plk VSS sky130_fd_pr__nfet_01v8    W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPC1  pck  nd  VSS VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPC2  pc   PARK pck VSS sky130_fd_pr__nfet_01v8    W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends chott_bpf
