@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := chott_sense chott_mirror chott_array
 TRIM_RUN := build/signoff/chott.sim.trim/spec/trim/tt
 
-.PHONY: demo test venv pytest pending layout signoff gmid tables array plots-layout crossings trim-time ctrl plots model-mc lockin-long clean
+.PHONY: demo test venv pytest pending layout signoff gmid tables array plots-layout crossings trim-time onset ctrl plots model-mc lockin-long clean
 
 $(VENV_PYTHON):
 	$(PYTHON) -m venv $(VENV)
@@ -106,6 +106,22 @@ trim-time: layout
 	@bash -c 'TIMEFORMAT="%R"; { time signoff sim signoff/chott.toml trim --corner tt --samples 0 > runs/trim_time.log 2>&1; } 2> runs/trim_time.seconds'
 	@echo "one trim at tt, core extracted: $$(cat runs/trim_time.seconds) s wall (signoff sim trim --corner tt --samples 0)" | tee runs/trim_time.txt
 	@rm -f runs/trim_time.seconds
+
+# the wait after the tester starts toggling tile 0, once at each corner with its CPU time;
+# a corner that fails is recorded too, and the target then fails
+ONSET_CORNERS := tt ss_cold ff_hot
+onset: layout
+	@mkdir -p runs build/onset
+	@echo "make onset at commit $$(git rev-parse --short HEAD): signoff sim signoff/chott.toml onset --corner C --samples 0 --out build/onset/C" > runs/onset.txt
+	@failed=0; for corner in $(ONSET_CORNERS); do \
+		echo "signoff sim signoff/chott.toml onset --corner $$corner --samples 0 --out build/onset/$$corner"; \
+		start=$$(date +%s); status=ran; \
+		/usr/bin/time -f "%U %S" -o build/onset/$$corner.cpu \
+			signoff sim signoff/chott.toml onset --corner $$corner --samples 0 \
+			--out build/onset/$$corner > build/onset/$$corner.log 2>&1 || { status=FAILED; failed=1; }; \
+		cat build/onset/$$corner.log >> runs/onset.txt; \
+		echo "onset $$corner: $$status, $$(awk 'END {printf "%.0f", $$1 + $$2}' build/onset/$$corner.cpu) CPU-s, $$(( $$(date +%s) - start )) s wall" | tee -a runs/onset.txt; \
+	done; exit $$failed
 
 # THE VERILOG-A MODEL, RECORDED IN runs/
 MC_SAMPLES := 200

@@ -58,6 +58,7 @@ Xchott vdd 0 iref vcm sense0 sense1 sense2 sense3 sens_ref0 sens_ref1 sens_ref2 
 TITLES = {
     "change": "change -- sensor change 0 to 3 under RST: BPO's settle, the tone's settle, the step",
     "wakeup": "wakeup -- wake-up from power-down under RST: the tone's settle, BPO's settle",
+    "onset": "onset -- the tester starts toggling tile 0: BPO's settle and the tone's settle",
 }
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 BPO = "v(xchott.xchannel.bpo)"
