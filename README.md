@@ -150,7 +150,8 @@ datasheet's plots and layout pictures in `doc/plots/`; it stops when `runs/model
 is missing), `make plots-layout` (the layout pictures alone), `make crossings` (each block's
 shortest bench and each mode bench at the six crossings, into `runs/`;
 `CROSSING_BENCHES="gain"` reruns some), `make trim-time` (one trim run at
-tt, timed, into `runs/`), `make model-mc` (the Verilog-A model over 200 mismatch draws
+tt, timed, into `runs/`), `make onset` (the wait after the tester starts toggling a tile,
+once at each corner with its CPU time, into `runs/onset.txt`), `make model-mc` (the Verilog-A model over 200 mismatch draws
 at tt, into `runs/model_mc.*`; `MC_JOBS=4` runs four at a time) and `make lockin-long`
 (long lock-in records of the model at each corner with seeded noise, into
 `runs/lockin_long.*`).

@@ -110,10 +110,46 @@ Tone, at the test temperature:
    wakeup_tone, wakeup_settle, below). With the transistors' mismatch the OTA's offset
    is stored at release, about 81 times itself at BPO at code 63: samples at tt took up
    to 10 ms to come within 20 mV (`signoff/pending`, change-offset-mismatch). The tone
-   itself is within 1% at once, since the lock-in takes out a slow drift.
+   itself is within 1% at once, since the lock-in takes out a slow drift. If the tile
+   was idle when RST fell, the wait counts from the start of toggling instead (next
+   section).
 4. Lock-in on V(OUT) over whole cycles (`chott/lockin.py`: DC, drift, the tone and its
    2nd and 3rd harmonics). 4 cycles after 1 ms is what the trim bench uses without
    noise; with the macro's noise, 0.1 s gives about 0.2% sigma (below).
+
+## Wait after toggling starts
+
+When the tester starts toggling a tile, the sensor's average temperature rises along
+with its tone. The tile's own heat arrives at once and the die's on time constants of
+10 to 45 ms, so BPO leaves its rest by about twice the tone's amplitude and comes back on
+the band-pass's low corner. The `onset` bench starts from the state that the tester leaves:
+sensor 0 trimmed from the tester's reads in the same session, its code on D5..D0,
+SEL = 1, settled, with the tile idle. At t0, on a zero crossing, tile 0 gets the 0.5 K
+tone with its aggressor and a heating rise of 1 K at once plus
+1 K x (1 - exp(-(t - t0) / 20 ms)), in series with the sensor's source. Every kelvin is
+scaled by the corner's sensor-only ST, measured in the same run, so SENSE falls as the
+tile heats. BPO's rest and the settled tone come from the end of a 150 ms record of the
+tone alone in the same session. The wait is the later of two times after t0: BPO's
+one-cycle average stays within 20 mV of rest, and the tone's one-cycle amplitude at OUT
+stays within 1% of its settled value. Times count whole cycles.
+
+| corner | BPO's first cycle above rest | BPO within 20 mV | tone within 1% | wait after t0 |
+|---|---|---|---|---|
+| tt | 91.9 mV | 22 ms | 1 ms | 22 ms |
+| ss_cold | 93.7 mV | 38 ms | 1 ms | 38 ms |
+| ff_hot | 88.1 mV | 7 ms | 2 ms | 7 ms |
+
+Over the three corners the tester must therefore wait 38 ms after it starts toggling
+before it reads the tone. BPO's return sets the wait, and it is longest at ss_cold, where
+the low corner is lowest (3.7 Hz). With the tone on, BPO rests 12.7, 13.7 and 11.3 mV below VCM (tt, ss_cold,
+ff_hot), and V(VN) - V(VP) is within 1.4 uV of zero at the end of both records, so the
+OTA stays in its linear range.
+
+The run is `make onset` (`runs/onset.txt`, at commit d043ba6), one run a corner without
+mismatch, 170 to 185 CPU-s each. The sensor, the mirror and the array are extracted, and
+the mux, the band-pass and the buffer are simulated from their schematics. The band-pass is release 2's. Release 3's
+settle phase would not change these figures, since it acts only after RST and this
+sequence has none. An RST pulse after toggling starts is not simulated.
 
 ## Line rule
 

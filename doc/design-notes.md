@@ -550,3 +550,20 @@ OTA saturated; VP climbs back only through its pseudo-resistor stack (0.430 V at
 0.463 V at 0.79 s), BPO leaves the rail at 0.83 s, and VP is still 15 mV low and rising
 at 1.5 s. RST pins VP, VN and BPO to VCM, so the datasheet asks for RST (or PD) held
 through power-up; a ramp with RST held is not simulated.
+
+# Release 3
+
+## Onset bench's rest accepted 13 mV short of the steady state
+Cause: with the tone on, the pseudo-resistors hold BPO's average 13.6 mV below VCM at
+ss_cold (12.7 mV at tt), and that offset builds up on the low corner's time constant after
+the tone starts, at under 0.4 mV/ms. `modes.rest` asks only that the last ten one-cycle
+averages lie within 2 mV of their mean, so it accepts such a drift. On a 400 ms record of
+the tone alone at ss_cold it accepted the first 10 ms as rest 12.9 mV away from the
+record's end, and the first 60 ms 1.5 mV away. A rest window that starts soon after the
+tone does, or soon after RST pins BPO to VCM, meets the same drift.
+Fix: the tone-alone record of `onset` runs 150 ms, whose rest lies within 0.03 mV of the
+400 ms record's at ss_cold and within 0.004 mV at tt (scratch runs of `signoff sim
+signoff/chott.toml onset --corner ss_cold --samples 0` and `--corner tt` with 400 and
+300 ms records, the one-cycle averages in tone_alone.csv; transistors, sensor, mirror and
+array extracted). `make onset` then read rest 13.657 mV below VCM at ss_cold against
+13.626 mV from the 400 ms record, and the same waits (38 ms at ss_cold, 22 ms at tt).
