@@ -9,15 +9,16 @@
 * each sensor's figure beside it (the step is sensor 0's). gmin is lowered because the
 * pseudo-resistors are near 1 TOhm. Every code's operating point fails its direct
 * iteration, so it goes straight to gmin stepping (noopiter), and KLU solves.
+* chott/low_corner.py, run after the deck, compares fL with release 1's at a matching corner.
 .include cells/chott.spice
-.option gmin=1e-15 klu noopiter
+* ngspice's default tolerances, written out: a decade or two tighter leaves each code's gain
+* scattered by up to 1.2e-4 all the same, at up to 63% more time (design notes)
+.option gmin=1e-15 klu noopiter reltol=1e-3 vntol=1e-6 abstol=1e-12
 .param code=0 sel=1
 .include benches/sources.inc
 .include benches/tiles.inc
 Xchott vdd 0 iref vcm sense0 sense1 sense2 sense3 sens_ref0 sens_ref1 sens_ref2 sens_ref3
 +      d5 d4 d3 d2 d1 d0 sel ss1 ss0 rst pd out refo chott
-
-Btemp temperature 0 v = temper
 
 .control
 let supply = 0
@@ -33,11 +34,8 @@ let step_max = 0
 let code = 0
 let gain_code0 = 0
 let gain_code63 = 0
-let corner_temp = 0
-let f_low_release1 = 0
 op
 let supply = v(vdd)
-let corner_temp = v(temperature)
 let bpo_vcm_mv = 1000*(v(xchott.xchannel.bpo) - v(vcm))
 echo "bpo_vcm_mv = $&bpo_vcm_mv"
 * only what the analyses below read: the extracted cells bring some 10^4 vectors, and 260
@@ -169,24 +167,5 @@ echo "sense_pole_khz = $&pole_worst"
 echo "f_low_hz = $&f_low_worst"
 echo "f_high_khz = $&f_high_worst"
 
-* LOW CORNER AGAINST RELEASE 1
-* release 1's fL at its three corners (gain: 3.56, 6.49 and 13.84 Hz at ss_cold, tt and
-* ff_hot), which the reset and power-down switches may raise by at most 10%
-let f_low_release1 = 0
-if supply < 1.7 & corner_temp < 10
-  let f_low_release1 = 3.56
-end
-if abs(supply - 1.8) < 0.01 & abs(corner_temp - 27) < 1
-  let f_low_release1 = 6.49
-end
-if supply > 1.9 & corner_temp > 60
-  let f_low_release1 = 13.84
-end
-if f_low_release1 > 0
-  let f_low_rise = 100*(f_low_worst/f_low_release1 - 1)
-  echo "f_low_rise_pct = $&f_low_rise"
-else
-  echo "release 1 has no fL at this corner"
-end
 .endc
 .end
