@@ -1,6 +1,8 @@
 * array_ratio -- C1/C2 of the array alone at 1 kHz for all 64 codes, and the largest step
 * VN and VP are held at 0 V by sources whose currents read the capacitances: 1 V AC on SENSE
 * gives C1 = |I(VN)|/(2 pi f), 1 V AC on BPO gives C2. Bit k on: Sk = vdd, SBk = 0.
+* ngspice's default tolerances, written out: ten times tighter moves no figure (design notes)
+.option reltol=1e-3 vntol=1e-6 abstol=1e-12
 .param code=0 drive_sense=1 drive_bpo=0
 .param bit5 = {floor(code/32)}
 .param bit4 = {floor(code/16) - 2*floor(code/32)}

@@ -29,12 +29,14 @@ CYCLES = 4
 STOP_S = SETTLE_S + CYCLES / TONE_HZ
 STEP_S = 5e-6         # 200 points a cycle: the trapezoid reads the amplitude 0.008% low
 EDGE_S = 5e-9         # the aggressor's rise and fall
+# ngspice's defaults, written out: ten times tighter moved the worst sample by 0.0015 mV/K
+TOLERANCES = "reltol=1e-3 vntol=1e-6 abstol=1e-12"
 
 DECK = """* trim -- production trim of the four sensors, then each sensor's 0.5 K tone at 1 kHz
 .include {header}
 .include {netlist}
 .include {root}/cells/chott.spice
-.option gmin=1e-15 noopiter {solver}
+.option gmin=1e-15 noopiter {solver} {tolerances}
 .param code=0 sel=0
 .include {root}/benches/sources.inc
 .include {root}/benches/tiles.inc
@@ -143,7 +145,8 @@ def start(run, header, netlist, name="trim", solver="klu"):
     run.mkdir(parents=True, exist_ok=True)
     (run / ".spiceinit").write_text(SPICEINIT)
     deck = run / f"{name}.sp"
-    deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, solver=solver))
+    deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, solver=solver,
+                               tolerances=TOLERANCES))
     os.chdir(run)
     session = Session(run / "ngspice.log")
     session.source(deck)
