@@ -85,7 +85,7 @@ plots: layout plots-layout
 	$(VENV_PYTHON) tools/plot_datasheet.py mc runs/model_mc.csv doc/plots/model_mc_sens.png
 
 # LONGER RUNS, RECORDED IN runs/
-# each block's shortest bench, and each mode bench, once at the six crossings of
+# each block's shortest bench, and each mode bench, once at the seven crossings of
 # signoff/crossings.toml; a bench that fails is recorded too (make crossings
 # CROSSING_BENCHES="gain st" reruns some and replaces their lines)
 CROSSING_BENCHES := gain st headroom pm_ota pm_buf change wakeup pd_current crosstalk rst_leak

@@ -119,7 +119,10 @@ prints; every row of the specification is met on the cells as built. Figures of 
 spread with mismatch, the 12 kHz sense-pole target at the passive crossing, the array's
 fixed VN-to-bit coupling; and release 2's open cases: the OTA's offset stored at RST's
 release with mismatch, a release on a tone peak, the line-coupling stretch at ff_hot and
-the whole macro's layout. The design notes (`doc/design-notes.md`) give each with its
+the whole macro's layout. The gain step at the crossing ff, 1.62 V, 70 C, res and cap
+low reads 1.6036%: each code's gain depends by up to 1.2e-4 on the operating point that
+ngspice lands on, at every tolerance that solves (`signoff sim signoff/crossings.toml gain
+--corner ff_hot_lv_rc_low`). The design notes (`doc/design-notes.md`) give each with its
 cause; `doc/design_review.rst` gives every review finding with the run that covers it.
 
 ## Set-up
@@ -148,7 +151,7 @@ extracted), `make ctrl` (the stock OpenROAD flow of the switch drivers, then
 `make plots` (st, gain, noise, trim, change and wakeup at tt, one at a time, and the
 datasheet's plots and layout pictures in `doc/plots/`; it stops when `runs/model_mc.csv`
 is missing), `make plots-layout` (the layout pictures alone), `make crossings` (each block's
-shortest bench and each mode bench at the six crossings, into `runs/`;
+shortest bench and each mode bench at the seven crossings, into `runs/`;
 `CROSSING_BENCHES="gain"` reruns some), `make trim-time` (one trim run at
 tt, timed, into `runs/`), `make model-mc` (the Verilog-A model over 200 mismatch draws
 at tt, into `runs/model_mc.*`; `MC_JOBS=4` runs four at a time) and `make lockin-long`

@@ -550,3 +550,99 @@ OTA saturated; VP climbs back only through its pseudo-resistor stack (0.430 V at
 0.463 V at 0.79 s), BPO leaves the rail at 0.83 s, and VP is still 15 mV low and rising
 at 1.5 s. RST pins VP, VN and BPO to VCM, so the datasheet asks for RST (or PD) held
 through power-up; a ramp with RST held is not simulated.
+
+# Release 3
+
+## Gain bench: each code's gain depends on where the operating point lands (R23)
+Cause: at 1 kHz the gain of one code moves by up to 1.2e-4 with the operating point that
+ngspice lands on, at every tolerance that runs, and the step row's margin (0.009 points)
+is 9e-5 of the gain. The pseudo-resistor stacks carry fA, so their devices sit at VDS of
+0.1 to 5 uV, below what any tolerance resolves at 0.5 V, and the kit's BSIM4 gives a
+gain that changes by 1e-5 to 1e-4, not monotonically, with that VDS. At ff, 1.62 V,
+70 C, res and cap low, code 1 read 2e-5 apart between two tolerances with only XMF5 to
+XMF7 changing the sign of their VDS (+0.9 uV against -0.65 uV). With 50 fA forced either
+way from f4 to BPO (VDS near 2 mV) the two settings gave the same gains to six digits;
+0.5 fA and 5 fA moved code 0 by 1.7e-5 and by -1.5e-5 between the two directions
+(scratch decks of codes 0 and 1 from the run's deck). Tighter tolerances make gmin
+stepping fail more often, and some points then fall back to a transient operating point
+far from the real one: reltol 1e-6, vntol 1e-9 with abstol 1e-15 or 1e-16 gave a gain of
+9.2 and 5.6 at code 47 at the R23 crossing in 160 s, and reltol 1e-5 gave 6.2 at code 63
+on sensor 3 at ss_cold and at ss_cold_rc_low.
+The decade below each of ngspice's defaults (reltol 1e-4, vntol 1e-7, abstol 1e-13, L1),
+against the one below it (1e-5, 1e-8, 1e-14, L2), moves the step by more than a tenth of
+its margin at two corners of five, as do the defaults (1e-3, 1e-6, 1e-12, L0) against L1:
+
+| corner | setting | step % | G0 | G63 | sense pole kHz | fL Hz | CPU s |
+|---|---|---|---|---|---|---|---|
+| ff, 1.62 V, 70 C, res and cap low | L0 | 1.60361 | 39.8909 | 80.1338 | 14.8997 | 13.998 | 51.8 |
+| | L1 | 1.5911 | 39.8819 | 80.1255 | 14.9000 | 14.049 | 54.1 |
+| | L2 | 1.5911 | 39.8819 | 80.1256 | 14.9000 | 14.050 | 55.5 |
+| tt | L0 | 1.59104 | 39.9135 | 80.1873 | 14.4176 | 6.483 | 94.7 |
+| | L1 | 1.59105 | 39.9136 | 80.1831 | 14.4176 | 6.488 | 117.0 |
+| | L2 | 1.59105 | 39.9136 | 80.1874 | 14.4176 | 6.480 | 125.1 |
+| ss_cold_rc_low | L0 | 1.5911 | 39.8878 | 80.1362 | 17.9448 | 5.199 | 81.1 |
+| | L1 | 1.59109 | 39.8880 | 80.1332 | 17.9443 | 5.203 | 132.3 |
+| | L2 | 1.59109 | 39.8878 | false point | false point | false point | 139.1 |
+| ss_cold | L0 | 1.5908 | 39.9276 | 80.2169 | 13.3189 | 3.561 | 81.9 |
+| | L1 | 1.5885 | 39.9275 | 80.2151 | 13.3189 | 3.564 | 122.6 |
+| | L2 | 1.59101 | 39.9275 | false point | false point | false point | 142.9 |
+| ff_hot | L0 | 1.59109 | 39.8901 | 80.1420 | 15.0169 | 13.711 | 51.9 |
+| | L1 | 1.59108 | 39.8885 | 80.1388 | 15.0168 | 13.713 | 48.4 |
+| | L2 | 1.57885 | 39.8885 | 80.1384 | 15.0156 | 13.715 | 51.1 |
+
+The L0 rows are `signoff sim signoff/crossings.toml gain --corner ff_hot_lv_rc_low
+--samples 0`, `signoff sim signoff/crossings.toml gain --corner ss_cold_rc_low --samples
+0` and `signoff sim signoff/chott.toml gain --corner tt,ss_cold,ff_hot --samples 0`
+(schematic band-pass, buffer and mux; sensor, mirror and array extracted); L1 and L2 are
+the same run decks with the tolerances changed, rerun by `ngspice -b` (scratch), whose L0
+reruns gave the signoff figures to every printed digit. CPU s is ngspice's user time of
+one run. The step's tenth of margin is 0.0009 points: L0 to L1 moved it 0.0125 at the
+R23 crossing and 0.0023 at ss_cold, L1 to L2 moved it 0.0025 at ss_cold and 0.0122 at
+ff_hot. G0, G63, the sense pole and fL held within a tenth of their margins in every
+pair that solved (G0 0.009 at most against 0.012). Inside one run the four identical
+sensors' G0 differ by up to 5e-5 for the same reason.
+Fix: none by tolerance. The bench keeps ngspice's defaults, now written out, since L1
+costs up to 63% more time and is no steadier, so its time in CI is unchanged. The R23
+crossing is a corner of `signoff/crossings.toml` (ff_hot_lv_rc_low), one more gain run of
+52 s of ngspice CPU; its step reads 1.6036% and is listed in `signoff/pending`. The other
+crossings read 1.59102 to 1.59131% and the locked corners 1.5908 to 1.59109%
+(`signoff sim signoff/crossings.toml gain --samples 0`).
+Open: the margin has to grow past the scatter, for example by weights slightly above
+binary when the array is next redrawn (R23: 1.553% at a span of 2.01). A bench that can
+measure the step to 1e-5 would need the stacks' VDS solved to well under a uV. Tried in
+scratch decks of codes 0 to 7 (and 63 at ss_cold): gmin 1e-13 for the code sweep made
+L0, L1 and L2 agree to 3e-6 at the R23 crossing but not at ss_cold (4e-5), with the gains
+5e-5 and 1e-5 above gmin 1e-15's, and 2.5 times faster at ss_cold; gmin 1e-12 agreed at
+the R23 crossing but lifted the gains by 6e-4. Neither is taken.
+
+## Array ratio bench: tolerances (R23)
+No failure. ratio_low sits 0.044% from its limit at ss_cold and ratio_step 0.56% at
+ff_hot. ngspice's defaults, now written out in `benches/array_ratio.sp`, against L1:
+39.9825, 80.3278, 1.59102% at ss_cold and 39.971, 80.3041, 1.59108% at ff_hot with both,
+12.6 s and 13.0 s, 12.8 s and 11.7 s of CPU (`signoff sim signoff/chott_array.toml
+array_ratio --corner ss_cold`, `--corner ff_hot`; L1 as a scratch rerun of the run deck).
+The array is linear and its switches sit at the rails, so the tolerances do not reach it.
+
+## Trim bench: tolerances (R23)
+No failure. The worst trimmed sample, ss_cold sample 8, sits 0.52 mV/K (0.64%) from
+81.2 mV/K. ngspice's defaults, now written out as `TOLERANCES` in `chott/trim_bench.py`
+(the model bench's transistor session takes the same), against L1 on the same header
+and netlist: 80.6818 against 80.6833 mV/K in 31.2 s and 40.8 s of CPU; at ss_cold
+without mismatch (sens_corners' worst corner) 80.2129 against 80.2143 mV/K in 27.2 s
+and 39.2 s. Every sensor kept code 31. The tenth of margin is 0.052 mV/K (`signoff sim
+signoff/chott.toml trim --corner ss_cold --samples 8 -j 2`; L1 as a scratch run of the
+bench with TOLERANCES changed). No other row of the results table is within 1% of its
+limit: sens_corners' 80.213 mV/K is 1.2% from it, model_sens' 80.178 mV/K 1.3%.
+
+## Release 1's fL looked up by supply and temperature alone (R23)
+Cause: the gain deck took release 1's fL from V(vdd) and the temperature, so
+ss_cold_rc_low and fs_cold_lv were compared with ss_cold's 3.56 Hz (ss_cold_rc_low read
+f_low_rise +46%) and ff_hot_rc_high with ff_hot's 13.84 Hz. A deck is not told its
+process; signoff gives a deck's post script the corner's process, supply, temperature,
+res and cap.
+Fix: `chott/low_corner.py` runs after the gain deck, reads f_low_hz from its log and
+prints f_low_rise_pct only where process, res, cap, supply and temperature all match one
+of release 1's three corners; elsewhere it prints that release 1 has no fL there
+(`signoff sim signoff/chott.toml gain --corner tt,ss_cold,ff_hot --samples 0`: -0.10%,
++0.04% and -0.93% at tt, ss_cold and ff_hot, as before; `signoff sim
+signoff/crossings.toml gain --samples 0` prints the sentence at all seven crossings).
