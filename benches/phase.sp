@@ -1,4 +1,4 @@
-* phase -- the settle phase: its low corner, its bias devices' headroom, vg's move as it ends, and the low corner after it
+* phase -- the settle phase: its low corner, its bias devices' headroom, vg's move and the gates as it ends, the low corner after it
 * The whole read-out with the four sensors on their lines, sensor 0 selected; the settle
 * timer's output is left to itself and the logic's input STLD is driven by the bench: low
 * holds the phase on, high ends it. The low corner is read from the tone source to BPO at
@@ -113,6 +113,14 @@ let vg_alone_move_mv = 1000*vg_alone_move
 meas tran vg_late find vg_vcm at=2.1m
 let vg_late_mv = 1000*(vg_late - vg_at_end)
 echo "vg_alone_move_mv = $&vg_alone_move_mv"
+* the gates 0.5 ms after the phase's end, against VDD (P stacks) and VSS (N stacks)
+meas tran vs_late find v(xchott.xbpf.vs) at=600u
+meas tran vsn_late find v(xchott.xbpf.vsn) at=600u
+let gate_off_mv = 1000*(supply - vs_late)
+if 1000*vsn_late > gate_off_mv
+  let gate_off_mv = 1000*vsn_late
+end
+echo "gate_off_mv = $&gate_off_mv"
 echo "vg_late_mv = $&vg_late_mv"
 meas tran bpo_before find v(xchott.bpo) at=99u
 meas tran bpo_after find v(xchott.bpo) at=2.1m

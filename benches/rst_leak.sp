@@ -7,10 +7,13 @@
 * units). A stack's current is I_s = g Vt, its small-signal conductance g from the BPO-to-VN
 * transadmittance at 1 mHz times kT/q: a DC leak I moves the stack to about (I / I_s) Vt and
 * its conductance, and fL with it, by about I / I_s. The ratio is judged on both sides.
-* The one switch on the bias nodes vg, PL and yr is the vg park; chott_bpf is a schematic
-* cell, so its device is read: channel and the drain junction on vg, each as a magnitude.
-* Every pA on vg is 1% of the replica loop's 0.1 nA.
-.option gmin=1e-15 abstol=1e-16 reltol=1e-5
+* The switches on the bias nodes vg, PL and yr are the vg park and PL's pull-down while
+* parked; chott_bpf is a schematic cell, so their devices are read: channel and the drain
+* junction on vg and on PL, each as a magnitude. Every pA on vg or PL is 1% of the replica
+* loop's 0.1 nA.
+* reltol 1e-4: at 1e-5 the operating point of the settle path's fA nodes failed at tt and
+* ss_cold and ngspice fell back to a transient one, whose leaks are meaningless
+.option gmin=1e-15 abstol=1e-16 reltol=1e-4
 Vdd   vdd   0   {vdd}
 Vvcm  vcm   0   0.5
 Iiref vbp   0   1u
@@ -33,6 +36,8 @@ let leak_vn = 0
 let leak_vp = 0
 let ipark = 0
 let jpark = 0
+let ipull = 0
+let jpull = 0
 let g_vn = 0
 let g_vp = 0
 op
@@ -43,6 +48,8 @@ let leak_vp = i(vvp)
 let vg_vcm_mv = 1000*(v(xbpf.vg) - v(vcm))
 let ipark = @m.xbpf.xpg.msky130_fd_pr__nfet_01v8[id]
 let jpark = @m.xbpf.xpg.msky130_fd_pr__nfet_01v8[ibd]
+let ipull = @m.xbpf.xpl3.msky130_fd_pr__nfet_01v8[id]
+let jpull = @m.xbpf.xpl3.msky130_fd_pr__nfet_01v8[ibd]
 echo "vg_vcm_mv = $&vg_vcm_mv"
 
 * TRANSADMITTANCES AT 1 MHZ
@@ -65,6 +72,12 @@ if ratio_vp > ratio_vn
   let ratio = ratio_vp
 end
 let park_pa = 1e12*(abs(ipark) + abs(jpark))
+let pull_pa = 1e12*(abs(ipull) + abs(jpull))
+echo "vg_park_pa = $&park_pa"
+echo "pl_pull_pa = $&pull_pa"
+if pull_pa > park_pa
+  let park_pa = pull_pa
+end
 echo "stack_vn_fa = $&stack_vn_fa"
 echo "stack_vp_fa = $&stack_vp_fa"
 echo "leak_vn_fa = $&leak_vn_fa"

@@ -124,10 +124,10 @@ XSK2  q1   nd  q2  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2
 XSK3  q2   nd  q3  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSK4  q3   nd  q4  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSK5  q4   nd  VSS VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* N side, vrn: the same loop mirrored. Its replica is 18 lvt nfet units W=1 L=1 in an
+* N side, vrn: the same loop mirrored. Its replica is 70 lvt nfet units W=1 L=1 in an
 * isolated p-well on VCM (deep n-well on VDD), as are the N stacks; against the stacks'
-* W=0.42 L=10 units it sets each N stack to a tenth of a P stack
-XNR   yn   vrn VCM VCM sky130_fd_pr__nfet_01v8_lvt W=1 L=1 m=120 mult=120 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W=0.42 L=4 units it sets each N stack to about 7% of a P stack (design notes)
+XNR   yn   vrn VCM VCM sky130_fd_pr__nfet_01v8_lvt W=1 L=1 m=70 mult=70 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * common gate on VBP: some 1e5 times below the mirror unit's current density it holds yn
 * about 0.4 V under VDD
 XNCG  vrn  VBP yn  VDD sky130_fd_pr__pfet_01v8     W=10 L=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
@@ -152,9 +152,10 @@ XSC   vr   VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 * in parallel with the pseudo-resistors during the settle phase (STL high), fL 100 to
 * 400 Hz with C2. A PMOS stack alone conducts exponentially only while BPO is above VN,
 * and below it no more than its forward current, so a step down slews at fL x Vt (20 to
-* 30 mV/ms). An NMOS stack beside it at a tenth of its conductance conducts
-* exponentially the other way; at a tenth it leaves the 0.5 K tone's rectified offset
-* near the pseudo-resistors' own, so the phase settles where BPO rests after it. Each
+* 30 mV/ms). An NMOS stack beside it at about 7% of its conductance conducts
+* exponentially the other way; so small a share leaves the 0.5 K tone's rectified offset
+* within a few mV of the pseudo-resistors' own, so the phase settles near where BPO rests
+* after it. Each
 * stack is three lvt units in its own well on VCM, so no node floats once it is off and
 * neither end has a biased junction
 XSF1  VN   vs  sf1 VCM sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -231,9 +232,11 @@ XPN   vrn  PARK VCM VSS sky130_fd_pr__nfet_01v8     W=0.42 L=4 ad=0.12 as=0.12 p
 * 2 to 4 ms to bring them down to their diodes' level. While PARK is high an nd unit adds
 * 1 nA to each, so both are near their level when the park ends, about 80 mV below it, and
 * rise back on their diodes within a few 0.1 ms. nd is dead in power-down, so these draw
-* nothing there. The switch on PL at L = 4, as XPG, leaks under 1 pA into the 0.1 nA
+* nothing there. Off, the two switches in series on PL leak far under a pA at ff_hot
+* (rst_leak), where one at L = 4 and 1.3 V leaked 0.7 pA
 XPL1  plk  nd  VSS VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPL2  PL   PARK plk VSS sky130_fd_pr__nfet_01v8    W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPL2  pls  PARK plk VSS sky130_fd_pr__nfet_01v8    W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPL3  PL   PARK pls VSS sky130_fd_pr__nfet_01v8    W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPC1  pck  nd  VSS VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPC2  pc   PARK pck VSS sky130_fd_pr__nfet_01v8    W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends chott_bpf

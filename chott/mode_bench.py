@@ -25,14 +25,15 @@ AGG_EDGE_S = 5e-9      # the aggressor's rise and fall
 RAMP_S = 10e-6         # the supply's rise at power-up
 START_S = 2e-3         # earliest change, two cycles into the tone
 HOLD_S = 1e-3          # RST held by the tester
-AFTER_S = 12.5e-3      # record after the reset ends: the phase, then the tone settled
+AFTER_S = 14e-3        # record after the reset ends: the phase, then the tone settled
 SCOUT_S = 4e-3         # a wake-up's or power-up's reset ends within this, tone off
+VG_AHEAD_S = 20e-6     # vg read this long before the internal reset ends
 REST_RECORD_S = 150e-3 # the long record that checks the phase's rest, outside CI
 WAVEFORM_S = 20e-3     # after the start, written for the datasheet plot
 BAND_V = 20e-3
 TOLERANCE = 0.01
 PHASE_REST_CYCLES = 2  # the phase's last whole cycles give the rest
-PHASE_REST_SPREAD_V = 1e-3
+PHASE_REST_SPREAD_V = 1e-3    # the two agree within 2 mV, a tenth of the band
 LONG_REST_CYCLES = 10
 LONG_REST_SPREAD_V = 0.2e-3
 TONE_CYCLES = 5        # the settled tone: lock-in over the record's last cycles, after the phase
@@ -232,9 +233,15 @@ def falls(record, name, after_s=0.0):
     return modes.falling_edge(t[keep], record[name][keep], supply() / 2)
 
 
+def vg_error(record, release_s, vg_rest):
+    """vg against its operating point just before the internal reset ends, ahead of the
+    release's own edge, mV."""
+    return 1e3 * (float(np.interp(release_s - VG_AHEAD_S, record["time"], record[VG])) - vg_rest)
+
+
 def phase_rest(bpo_cycles, release_s, phase_end_s):
     """BPO's rest from the settle phase's own steady state: the mean of the last whole cycles
-    of the phase, which must agree within PHASE_REST_SPREAD_V. V."""
+    of the phase, which must agree within 2 mV. V."""
     inside = [c for c in bpo_cycles if c.start + 1 / TONE_HZ <= phase_end_s + 1e-9]
     if len(inside) < PHASE_REST_CYCLES + 1:
         raise ModeBenchError(f"the settle phase holds {len(inside)} whole cycles after the reset "
@@ -358,7 +365,7 @@ def wakeup(session, run, codes, amplitude, offset, vg_rest):
     release = falls(record, RSTI, START_S)
     figures = settling(record, "wakeup", falls(record, "v(rst)"), release, run)
     figures["wakeup_hold_ms"] = 1e3 * delay
-    figures["wakeup_vg_mv"] = 1e3 * (float(np.interp(release, record["time"], record[VG])) - vg_rest)
+    figures["wakeup_vg_mv"] = vg_error(record, release, vg_rest)
     return figures
 
 
@@ -384,7 +391,7 @@ def powerup(session, run, codes, amplitude, offset, vg_rest):
     release = falls(record, RSTI, START_S)
     figures = settling(record, "powerup", release - delay, release, run)
     figures["powerup_hold_ms"] = 1e3 * delay
-    figures["powerup_vg_mv"] = 1e3 * (float(np.interp(release, record["time"], record[VG])) - vg_rest)
+    figures["powerup_vg_mv"] = vg_error(record, release, vg_rest)
     session.command(f"alter @vdd[pwl] = [ 0 {high!r} 1 {high!r} ]")
     return figures
 
