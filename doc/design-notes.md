@@ -550,3 +550,87 @@ OTA saturated; VP climbs back only through its pseudo-resistor stack (0.430 V at
 0.463 V at 0.79 s), BPO leaves the rail at 0.83 s, and VP is still 15 mV low and rising
 at 1.5 s. RST pins VP, VN and BPO to VCM, so the datasheet asks for RST (or PD) held
 through power-up; a ramp with RST held is not simulated.
+
+# Release 3
+
+## Power-on, hold and settle timers (chott_hold)
+We time the power-up and the settle phase on the chip with three timers on one bias chain
+from VBP: eight mirror units in series (2.5 nA) into an nfet diode, one unit of it (0.5 nA)
+into a PMOS diode of five mirror units, and one mirror unit (0.1 nA) into each timer's
+MIM capacitor. Each capacitor is cleared to VSS by an nfet and read by a long-L inverter
+and an L = 0.5 inverter. Timer A (2 units of 4.2 um) is cleared by PD and gives PORD,
+timer B (7 units) is cleared by PARK and gives HOLDD, timer S (18 units, about 0.22 ms a
+unit at tt) is cleared by RSTI and gives STLT. The logic makes PARK = PD | ~PORD,
+RSTI = RST | PARK | ~HOLDD and STL = RSTI | ~STLD. The figures below are from
+`signoff sim signoff/chott.toml hold --corner C --samples 0` and
+`signoff sim signoff/crossings.toml hold`, schematic chott_hold and chott_bpf with the
+drivers from the flow.
+
+| figure | tt | ss_cold | ff_hot | six crossings |
+|---|---|---|---|---|
+| hold gap (RSTI's fall after PARK's fall), least | 1.621 ms | 1.755 ms | 1.456 ms | 1.286 (ss, 1.62 V, 0 C, res and cap low) to 1.994 ms |
+| t_S, every case | 4.03 to 4.04 ms | 4.32 to 4.33 ms | 3.67 to 3.68 ms | 3.19 to 4.97 ms |
+| t_A after a 10 us ramp | 0.62 ms | 0.69 ms | 0.55 ms | 0.56 to 0.69 ms |
+| t_A after PD falls (10 us ramp) | 0.90 ms | 0.93 ms | 0.86 ms | 0.80 to 1.01 ms |
+| t_A after a 1 ms ramp's end | -0.18 ms | +0.01 ms | -0.39 ms | -0.33 to -0.06 ms |
+| idle current of the block | 3.06 nA | 3.06 nA | 3.14 nA | 3.00 to 3.14 nA |
+| current in power-down | 0.027 nA | 0.023 nA | 0.039 nA | 0.022 to 0.047 nA |
+
+## PORD rose during a fast supply ramp
+Cause: while VDD rises in 10 us, the first stage's long-L PMOS stays below its threshold
+and its output lags VDD, so the output stage lifts PORD with the supply. The first cut
+(1.05 um MIM units) set PORD 4.6 us into the ramp at ss, 1.98 V, 0 C; with the final sizes
+and no help PORD still came 55 mV above VDD/2 at ss, 0 C (scratch transient of the block
+on the mirror with behavioural logic, at the three corners and six crossings, not
+committed).
+Fix: 9 fF (a 2 um MIM) from each first-stage output to VDD; PORD then stays at least
+0.31 V below VDD/2 from VDD = 0.6 V on, at every corner and crossing (same scratch deck),
+and `hold` finds PARK's first fall only after the timer.
+
+## Timer spread from the MIM edge term
+Cause: on 1.05 um units the hold gap read 0.86 to 1.52 ms over the corners and crossings
+(ss, 1.62 V, 0 C, res and cap low, to ff, 1.98 V, 70 C, res and cap high): such a unit is
+2.17 to 3.74 fF between cap low and high, and the first stage's threshold follows VDD the
+same way at those two crossings (scratch deck).
+Fix: 4.2 um units, which the edge term moves by 4.5% where it moved a 1.05 um unit by 25%;
+1.286 to 1.994 ms now (`hold` at the crossings).
+
+## Feedback latched PORD in a ramp
+Cause: a PMOS from the timer node to VDD, gated by the first stage's output, ends the slow
+crossing, but in a 10 us ramp the lagging output turned it on: PORD rose 14 us into the
+ramp at ff, 1.62 V, 70 C (scratch deck).
+Fix: feedback in timers B and S only, whose nodes PARK and RSTI clear as soon as the logic
+runs; timer A keeps the plain long-L stage (L = 8).
+
+## Timer stage drew nA for ms after it turned
+Cause: without feedback the node crawls from the threshold to VDD - |Vtp| on 0.1 nA with
+the first stage conducting: the block drew 7.9 nA 1.5 ms after STLT rose at ff, 1.98 V,
+70 C, cap high, against 3.1 nA idle (scratch deck).
+Fix: the feedback PMOS of B and S (W = 0.42, L = 4), with L = 4 first stages; the idle
+current is 3.00 to 3.14 nA at every corner and crossing (`hold`, hold_idle_na).
+
+## Power-down leakage of the output stages
+Cause: with L = 0.15 output inverters the block drew 0.75 nA in power-down at tt, 0.24 nA
+a stage through the PMOS with its output low (`hold` at tt, first cut).
+Fix: L = 0.5; 0.027 nA at tt and 0.047 nA at most (`hold`, hold_pd_na).
+
+## Clear switches kicked their nodes below VSS
+Cause: an L = 4 clear nfet releases its channel charge into the timer node and left it
+80 mV below VSS, about 0.1 ms of timer A after PD (scratch deck made from the hold bench
+at tt).
+Fix: L = 1; 20 mV.
+
+## t_A after PD includes the chain's restart (observed)
+In power-down the PMOS diode drifts to about 1.77 V at tt and, after PD falls, the 0.5 nA
+sink takes about 0.25 ms to bring it to 1.09 V, so t_A after PD is 0.25 to 0.3 ms longer
+than after a fast ramp. With three units timer A gave 1.18 ms after PD at tt; two units
+give 0.90 ms, and 1.01 ms at ff, 1.98 V, 70 C, res and cap high, just past the 1 ms
+target (`hold`).
+
+## PARK falls before a 1 ms ramp ends (observed, open)
+With a 1 ms ramp the mirror runs from VDD of about 0.6 V, so timer A starts early: PARK
+falls 0.18 ms before the ramp's end at tt, 0.39 ms before at ff_hot (VDD near 1.2 V) and
+0.01 ms after at ss_cold (`hold`, ta_run_1ms). The hold still counts its whole t_B from
+PARK's fall, so at ff_hot the internal reset ends 1.07 ms after the ramp's end. A longer
+t_A would delay every wake-up from PD by as much; whether vg, freed while the supply
+still rises, is at rest when RSTI falls is for the power-up bench of the band-pass.
