@@ -17,7 +17,7 @@ XMND  nd   nd  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=10 m=5 mult=5 ad=0.29 as=0.
 * one unit: 0.5 nA into the PMOS diode
 XMS   pb   nd  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pb: five mirror units at 0.1 nA each, so every timer source is one unit at 0.1 nA. The
-* mirror's unit keeps the spread of t_B near 7% sigma; shorter units would charge pb faster
+* mirror's unit keeps the spread of t_B near 6% sigma; shorter units would charge pb faster
 * after PD but match worse
 XMPB  pb   pb  VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 m=5 mult=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -576,6 +576,17 @@ drivers from the flow.
 | idle current of the block | 3.06 nA | 3.06 nA | 3.14 nA | 3.00 to 3.14 nA |
 | current in power-down | 0.027 nA | 0.023 nA | 0.039 nA | 0.022 to 0.047 nA |
 
+With mismatch (`signoff sim signoff/chott.toml hold --corner tt --samples 10`) the hold gap
+reads 1.473 to 1.801 ms over the ten samples (sigma 0.094 ms after a 10 us ramp) and t_S
+3.70 to 4.40 ms (sigma 0.20 ms); the samples at ss_cold were not run here. Through the
+channel, the block and the larger gate netlist (56 kit cells against 47) move pd_current
+at ff_hot to 2.41 nA (2.06 nA in release 2) and power at tt to 11.63 uW (11.62 uW).
+Wake-up now ends its internal reset t_A + t_B after PD falls, 2.55 ms at tt, where the
+tester's RST falls at 1 ms: the wakeup bench at tt reads tone_ms = 2 (0 in release 2),
+settle_ms = 0 and a 12.7 mV step, and change reads the same as before (14.58 mV, 0 ms)
+(`signoff sim signoff/chott.toml wakeup --corner tt --samples 0`, and change). STL and
+PARK reach no switch yet, so the band-pass's own settle phase is not in these figures.
+
 ## PORD rose during a fast supply ramp
 Cause: while VDD rises in 10 us, the first stage's long-L PMOS stays below its threshold
 and its output lags VDD, so the output stage lifts PORD with the supply. The first cut
