@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := chott_sense chott_mirror chott_array
 TRIM_RUN := build/signoff/chott.sim.trim/spec/trim/tt
 
-.PHONY: demo test venv pytest pending layout signoff gmid tables array plots-layout crossings trim-time onset ctrl plots model-mc lockin-long clean
+.PHONY: demo test venv pytest pending layout signoff gmid tables array plots-layout crossings trim-time onset rest-check ctrl plots model-mc lockin-long clean
 
 $(VENV_PYTHON):
 	$(PYTHON) -m venv $(VENV)
@@ -98,6 +98,20 @@ crossings: layout
 		then echo "$$bench: ran" >> runs/crossings_status.txt; \
 		else echo "$$bench: FAILED, see runs/crossings_$$bench.txt" >> runs/crossings_status.txt; fi; \
 	done
+
+# the settle phase's rest against a 150 ms record's end, once at each corner
+rest-check: layout
+	@mkdir -p runs
+	@: > runs/rest_check.txt
+	@for corner in tt ss_cold ff_hot; do \
+		echo "signoff sim signoff/chott.toml modes_rest --corner $$corner"; \
+		if signoff sim signoff/chott.toml modes_rest --corner $$corner --samples 0 \
+			--out build/rest_check/$$corner > build/rest_check_$$corner.log 2>&1; \
+		then grep -h "^rest_" build/rest_check/$$corner/spec/modes_rest/$$corner/command.log \
+			| sed "s/^/$$corner: /" >> runs/rest_check.txt; \
+		else echo "$$corner: FAILED, see build/rest_check_$$corner.log" >> runs/rest_check.txt; fi; \
+	done
+	@cat runs/rest_check.txt
 
 # one trim at tt, timed
 trim-time: layout

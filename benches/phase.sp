@@ -26,6 +26,7 @@ let fl_after = 0
 let margin = 0
 let headroom = 1e6
 let vg_before = 0
+let gain_in = 0
 op
 let supply = v(vdd)
 let bpo_vcm_mv = 1000*(v(xchott.bpo) - v(vcm))
@@ -83,6 +84,8 @@ foreach code 0 63
   let edge = vecmax(hb) - 3
   meas ac fl when hb=edge cross=1
   echo phase_fl_code{$code}_hz = $&fl
+  meas ac g1k find hb at=1k
+  let gain_in = g1k
   if fl < fl_in_low
     let fl_in_low = fl
   end
@@ -138,5 +141,8 @@ meas ac mid find hb at=1k
 let edge = mid - 3
 meas ac fl when hb=edge cross=1
 echo "f_low_after_phase_hz = $&fl"
+* the 1 kHz gain at code 63 in the phase against after it, for the tone's settling
+let gain_err_pct = 100*(10^((gain_in - mid)/20) - 1)
+echo "phase_gain_err_pct = $&gain_err_pct"
 .endc
 .end

@@ -113,21 +113,21 @@ XSL8  p7   nd  p8  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2
 XSL9  p8   nd  p9  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSL10 p9   nd  VSS VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSPD  pc   pc  VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* P side, vr: as XMPL, XMR, XMCG and XMK1..5. The copy replica is 17 units of the P
+* P side, vr: as XMPL, XMR, XMCG and XMK1..5. The copy replica is 14 units of the P
 * stacks' own W=1 L=1 shape, so a stack's conductance is the loop's 0.1 nA over
-* (17 x 3) Vt with no shape factor between them
+* (14 x 3) Vt with no shape factor between them
 XSPL  vr   pc  VDD VDD sky130_fd_pr__pfet_01v8     W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSR   ys   vr  VCM VCM sky130_fd_pr__pfet_01v8_lvt W=1 L=1 m=17 mult=17 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSR   ys   vr  VCM VCM sky130_fd_pr__pfet_01v8_lvt W=1 L=1 m=14 mult=14 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSCG  vr   nd  ys  VSS sky130_fd_pr__nfet_01v8     W=10 L=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XSK1  ys   nd  q1  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSK2  q1   nd  q2  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSK3  q2   nd  q3  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSK4  q3   nd  q4  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSK5  q4   nd  VSS VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* N side, vrn: the same loop mirrored. Its replica is 70 lvt nfet units W=1 L=1 in an
+* N side, vrn: the same loop mirrored. Its replica is 58 lvt nfet units W=1 L=1 in an
 * isolated p-well on VCM (deep n-well on VDD), as are the N stacks; against the stacks'
-* W=0.42 L=4 units it sets each N stack to about 7% of a P stack (design notes)
-XNR   yn   vrn VCM VCM sky130_fd_pr__nfet_01v8_lvt W=1 L=1 m=70 mult=70 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* stacks' twelve W=0.42 L=1 units in series it sets each N stack to about 7% of a P stack
+XNR   yn   vrn VCM VCM sky130_fd_pr__nfet_01v8_lvt W=1 L=1 m=58 mult=58 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * common gate on VBP: some 1e5 times below the mirror unit's current density it holds yn
 * about 0.4 V under VDD
 XNCG  vrn  VBP yn  VDD sky130_fd_pr__pfet_01v8     W=10 L=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
@@ -155,22 +155,41 @@ XSC   vr   VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 * 30 mV/ms). An NMOS stack beside it at about 7% of its conductance conducts
 * exponentially the other way; so small a share leaves the 0.5 K tone's rectified offset
 * within a few mV of the pseudo-resistors' own, so the phase settles near where BPO rests
-* after it. Each
-* stack is three lvt units in its own well on VCM, so no node floats once it is off and
-* neither end has a biased junction
+* after it. The N stacks are twelve short units, not three of L = 4: the long units'
+* channel charge lifted the 1 kHz gain in the phase by 0.9% (design notes). Each P stack
+* is three lvt units, and each stack sits in its own well on VCM (the N ones in an
+* isolated p-well), so no node floats once it is off and neither end has a biased junction
 XSF1  VN   vs  sf1 VCM sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSF2  sf1  vs  sf2 VCM sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSF3  sf2  vs  BPO VCM sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNF1  VN   vsn nf1 VCM sky130_fd_pr__nfet_01v8_lvt W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNF2  nf1  vsn nf2 VCM sky130_fd_pr__nfet_01v8_lvt W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNF3  nf2  vsn BPO VCM sky130_fd_pr__nfet_01v8_lvt W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNF1  VN   vsn nf1  VCM sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNF2  nf1  vsn nf2  VCM sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNF3  nf2  vsn nf3  VCM sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNF4  nf3  vsn nf4  VCM sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNF5  nf4  vsn nf5  VCM sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNF6  nf5  vsn nf6  VCM sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNF7  nf6  vsn nf7  VCM sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNF8  nf7  vsn nf8  VCM sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNF9  nf8  vsn nf9  VCM sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNF10 nf9  vsn nf10 VCM sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNF11 nf10 vsn nf11 VCM sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNF12 nf11 vsn BPO  VCM sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * their twins on the + side, so each gate's edge reaches VN and VP alike
 XSG1  VP   vs  sg1 VCM sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSG2  sg1  vs  sg2 VCM sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSG3  sg2  vs  VCM VCM sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNG1  VP   vsn ng1 VCM sky130_fd_pr__nfet_01v8_lvt W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNG2  ng1  vsn ng2 VCM sky130_fd_pr__nfet_01v8_lvt W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNG3  ng2  vsn VCM VCM sky130_fd_pr__nfet_01v8_lvt W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNG1  VP   vsn ng1  VCM sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNG2  ng1  vsn ng2  VCM sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNG3  ng2  vsn ng3  VCM sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNG4  ng3  vsn ng4  VCM sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNG5  ng4  vsn ng5  VCM sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNG6  ng5  vsn ng6  VCM sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNG7  ng6  vsn ng7  VCM sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNG8  ng7  vsn ng8  VCM sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNG9  ng8  vsn ng9  VCM sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNG10 ng9  vsn ng10 VCM sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNG11 ng10 vsn ng11 VCM sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNG12 ng11 vsn VCM  VCM sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * gate switches: while STL is high vs follows vr and vsn follows vrn; at the phase's end vs
 * goes to VDD and vsn to VSS on limited currents (a mirror unit, 20 nA, and an nd unit,
 * 1 nA), so the gates' edges, some 2 and 15 us long, put no spike on VCM and vg through

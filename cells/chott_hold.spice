@@ -58,10 +58,10 @@ XH2P  HOLDD xh VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2
 XH2N  HOLDD xh VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * TIMER S: SETTLE PHASE
-* 0.1 nA into 4.2 um units: t_S is about 0.22 ms a unit, 27 units about 6 ms at tt, so
+* 0.1 nA into 4.2 um units: t_S is about 0.22 ms a unit, 24 units about 5.4 ms at tt, so
 * the phase holds four whole cycles or more once its rest has settled
 XMPS  ts   pb  VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCS   ts   VSS sky130_fd_pr__cap_mim_m3_1 W=4.2 L=4.2 m=27 mult=27
+XCS   ts   VSS sky130_fd_pr__cap_mim_m3_1 W=4.2 L=4.2 m=24 mult=24
 XNS   ts   RSTI VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS1P  xs   ts  VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS1N  xs   ts  VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before the first circuit (F1 to F14), the first circuit was
 reviewed against the specification and the plan for the drawn core (R1 to R8), the plan
-was read a second time against the specification (S1 to S3), and release 1 was reviewed
-with the plan for four sensors, reset and power-down (R9 to R15). No limit was eased.
+was read a second time against the specification (S1 to S3), release 1 was reviewed
+with the plan for four sensors, reset and power-down (R9 to R15), and release 2 with the
+plan for settling and power-up (R16 to R23). No limit was eased.
 Each case has the run or test that covers it. "chott" is ``signoff run
 signoff/chott.toml``, in which the sensor, the mirror and the array are simulated from
 their extracted layouts and the band-pass, the buffer and the drivers from their
@@ -182,16 +183,15 @@ their own runs (``signoff/chott_sense.toml``, ``chott_mirror.toml``,
      - major
      - RST pins VN, VP, the stacks' middle nodes and BPO to VCM and closes no loop; VN, VP
        and the middle nodes by lvt PMOS in a well on VCM, BPO by an nfet freed 2 to 3 ns
-       after them; off, the VN and VP switches leak under 0.2% of a stack's g Vt. With
-       mismatch the OTA's offset is stored at release (about 81 Vos at BPO), and a release
-       on a tone peak steps BPO by the tone's amplitude; both listed pending
+       after them; off, the VN and VP switches leak under 0.2% of a stack's g Vt. The
+       offset and the tone stored at release are R16 and R17
      - chott rows change_settle, change_tone, change_step, wakeup_tone, wakeup_settle,
-       reset_leak; pm_ota with the switches off; fault reset_well_on_vdd;
-       ``signoff/pending`` change-offset-mismatch, change-release-phase
+       reset_leak; pm_ota with the switches off; fault reset_well_on_vdd
    * - R12 switches on the pseudo-resistor bias leak into a 0.1 nA loop
      - major
-     - One switch on those nodes, the vg park, an nfet at L = 4 um leaking 0.07 pA at
-       ff_hot; PD takes VBP to VDD, which stops the bias chain at nd; vg is parked at
+     - Two switches on those nodes, the vg park, an nfet at L = 4 um leaking 0.07 pA at
+       ff_hot, and PL's pull-down while parked (R19), two L = 4 um nfets in series
+       leaking 0.43 pA; PD takes VBP to VDD, which stops the bias chain at nd; vg is parked at
        VCM, not at VDD: with the middle nodes pinned it would take 4.5 ms to come back
        from VDD (design notes); OUT to VSS by an nfet; the pull-up stops with the bias
      - chott rows bias_switch_leak, f_low, f_low_rise (gain, every corner), pd_current,
@@ -218,4 +218,85 @@ their own runs (``signoff/chott_sense.toml``, ``chott_mirror.toml``,
        at 7.5 to 8.5 kHz, and holding vg leaves the peak unchanged. Left as is: wells on
        VCM remove it but raise fL 16 to 44% above release 1
      - design notes "Low-corner peaking (R15)"; chott rows wakeup_tone, wakeup_settle
-
+   * - R16 RST stores the OTA's offset at BPO, times 81 at code 63: 3 sigma is 320 mV,
+       decaying with fL (11 to 43 ms)
+     - major
+     - A settle phase after every internal reset, timed on chip (chott_hold, about 6 ms
+       after the reset ends): P stacks of three lvt W=1 L=1 units from VN to BPO and VP to
+       VCM, each in a well on VCM, on a gate node vs biased by a copy of the replica loop
+       whose replica is 17 units of the stacks' own shape, fL 156 to 257 Hz; beside them N
+       stacks at about 7% of their conductance on vsn from a mirrored copy loop, so a step
+       down does not slew at fL x Vt; the OTA's first stage is held on its diode during
+       reset, so BPO leaves the reset from its small-signal state and an offset step no
+       longer rails it (design notes "Settle phase")
+     - chott rows change_settle_mismatch, change_tone_mismatch, wakeup_settle_mismatch,
+       wakeup_tone_mismatch, powerup_settle_mismatch, powerup_tone_mismatch (10 samples at
+       tt and at ss_cold), phase_fl; crossings row phase_fl_cross
+   * - R17 no release instant can be asked of the tester: RST stores the tone's value at
+       release, up to 54 mV at BPO
+     - major
+     - The settle phase takes the stored tone out with the offset; the modes bench ends
+       every reset on the tone's worst peak, chosen for each corner and sample from the
+       sign of the offset it prints (``chott.mode_bench.worst_release``); the tester
+       sequence asks for no release instant
+     - chott rows change_*, wakeup_*, powerup_* at the corners and samples;
+       ``tests/test_mode_bench.py`` worst-peak cases
+   * - R18 the settle row took a railed BPO for a settled one (rest from the end of a 1.5 s
+       record; BPO at 21 to 33 mV after the ramp)
+     - major
+     - ``settle`` takes rest from its own operating point with the tones off, runs ramps
+       of 10 us and 1 ms with RST and PD low, with RST held and with PD held, and gives
+       settle_s only when every record's last 10 ms lie within 2 mV of rest with VN - VP
+       within 10 mV; the power-on hold pins VN, VP and BPO through every ramp
+     - chott rows settle, powerup_vg
+   * - R19 power-up with RST held and PD low frees the stacks while vg still moves
+     - major
+     - ``chott_hold``: PARK holds vg and the settle bias at VCM until a timer on the bias
+       chain runs out (0.5 to 1 ms), and the internal reset is held at least 1 ms longer
+       (1.29 to 1.99 ms over corners and crossings), whatever RST and PD do; the logic is
+       in ``rtl/chott_ctrl.sv``; PL and the settle loops' diode are pulled down by 1 nA while
+       parked, so the 0.1 nA bias is ready when the park ends (vg within 0.1 mV of rest
+       when the reset ends, where it was 20 mV without)
+     - chott rows hold_gap, hold_gap_mismatch, powerup_vg, powerup_settle, powerup_tone,
+       logic_bench; ``make crossings`` (hold)
+   * - R20 the settling rows with mismatch do not fit the CI (153 ms records, one run per
+       event and phase)
+     - major
+     - One session per corner and sample (``modes``): one trim of sensor 3, then the
+       change, the wake-up and the power-up (and, at the corners, the change released on
+       a zero crossing for the step), records ending 14 ms after each reset, 10 us steps;
+       rest from the settle phase's last two whole cycles, which must agree within 2 mV;
+       one 150 ms record per corner compares that rest with the record's end
+       (``make rest-check``, design notes)
+     - CI time in the README; ``runs/rest_check.txt``
+   * - R21 a raised replica current has no headroom at ss_cold, and vg moves back at the
+       phase's end
+     - major
+     - A parallel path on its own gate nodes (vs, vsn) from copies of the replica loop on
+       their own 0.1 nA diode, so vg never moves; the gates go to VDD and VSS on limited
+       currents (20 nA, 1 nA), so their edges put no spike through the stacks; both sides
+       matched
+     - chott rows phase_headroom, phase_vg_move, phase_gate_off, f_low_after_phase,
+       f_low_rise, reset_leak, bias_switch_leak, pm_ota (worst of the loop in and after the
+       phase); fault settle_pullup_unbiased
+   * - R22 the change bench never changed D; the open OTA's current moved VCM during RST;
+       the heating's onset
+     - minor
+     - The change goes from the trim's reads (code 0, SEL = 0) to sensor 3's code with
+       SEL = 1, so every set bit's plate moves; with the first stage held on its diode
+       the OTA drives next to nothing into VCM during RST, and the modes bench prints
+       V(VCM) while RST is held; the ``onset`` bench gives the wait after the tester
+       starts toggling
+     - modes figure vcm_rst_mv; ``make onset`` (``runs/onset.txt``); datasheet "Wait after
+       toggling starts"
+   * - R23 the gain bench's own scatter exceeds the step row's margin (1.6036% at ff,
+       1.62 V, 70 C, res and cap low)
+     - major
+     - Not mended by tolerances: each code's gain moves by up to 1.2e-4 with the operating
+       point that ngspice lands on, the pseudo-resistors' sub-uV VDS, at every tolerance
+       that solves, above the step's 0.009-point margin (design notes); the benches keep
+       ngspice's defaults, written out; the corner is a crossing with the step row, listed
+       pending; release 1's fL is looked up by process, supply, temperature, res and cap
+       (``chott/low_corner.py``). Weights slightly above binary, when the array is redrawn,
+       widen the margin
+     - crossings row step_cross (``signoff/pending``); ``tests/test_low_corner.py``

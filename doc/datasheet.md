@@ -9,7 +9,9 @@ SS1 SS0, and turns its tone into an 80 mV/K tone at OUT through a capacitive-fee
 band-pass with a 6-bit gain code on static pins. With SEL low, OUT buffers the selected
 sensor's voltage instead, and the production trim reads it against REFO, the selected
 sensor's Kelvin line, at two tester temperatures to pick each sensor's code. RST resets
-the band-pass after any change; PD powers the macro down.
+the band-pass after any change, and a settle phase timed on the chip then takes out the
+OTA's offset and the tone's value stored at the reset's end; PD powers the macro down, and
+a power-on hold keeps the band-pass reset through every power-up whatever the pins do.
 
 Every figure here names its run. Unless a line says otherwise the run is
 `signoff sim signoff/chott.toml BENCH --corner tt` (tt, 1.8 V, 27 C) with four sensors,
@@ -34,9 +36,11 @@ yet (`signoff/pending`, macro-layout).
    [chott_array]  - side: SENSE/REFO --C1(code)--+--VN--C2-- BPO
                   + side: REFO -------C1max------+--VP--C2'- VCM
    [chott_bpf] lvt-input two-stage Miller OTA --> BPO; replica-biased pseudo-resistors;
-               RST: VN, VP, the stacks' middle nodes and BPO to VCM; PD: biases off
+               RST: VN, VP, the stacks' middle nodes and BPO to VCM; PD: biases off;
+               settle phase: P and N stacks beside the pseudo-resistors, fL ~200 Hz
+   [chott_hold] power-on hold and settle timer from the bias chain
    [chott_buf] SEL ? BPO : SENSE --> OUT; PD: OUT to VSS
-   D5..D0 SEL SS1 SS0 RST PD --[chott_ctrl]-- switch drives
+   D5..D0 SEL SS1 SS0 RST PD --[chott_ctrl]-- switch drives, park, internal reset, phase
 ```
 
 At 1 kHz, BPO = -(C1(code)/C2) x (V(SENSE) - V(REFO)) for the selected sensor. The drawn
@@ -62,7 +66,7 @@ tile.
 | D5..D0 | digital input | gain code of the selected sensor, static, D5 the MSB. Code 0 gives the lowest gain and code 63 the highest |
 | SEL | digital input | low: OUT buffers SENSE (trim readings), pull-up on the REFO bus. High: OUT buffers BPO (tone) |
 | SS1, SS0 | digital input | sensor select, static: sensor number 2 x SS1 + SS0 |
-| RST | digital input | high: band-pass reset. The tester holds it 1 ms after any change of SS, D or PD |
+| RST | digital input | high: band-pass reset. The tester holds it 1 ms after any change of SS or D; the settle phase follows its fall on the chip |
 | PD | digital input | high: power-down |
 | OUT | analog output | buffered SENSE or BPO; at VSS in power-down |
 | REFO | analog output | the selected sensor's SENS_REF, the tester's Kelvin reference; high impedance, read with at least 10 GOhm |
@@ -76,8 +80,13 @@ tile's ground). It is 18.9 x 12.1 um.
 |---|---|---|---|
 | 0 | 0 | 0 | trim reading: OUT = V(SENSE) of sensor SS; REFO = its SENS_REF; pull-up on the REFO bus |
 | 1 | 0 | 0 | tone: OUT = BPO, the selected sensor's tone at the code on D5..D0 |
-| x | 1 | 0 | reset: VN, VP, the pseudo-resistor stacks' middle nodes and BPO held at VCM; no loop closed around the OTA |
-| x | x | 1 | power-down: every bias off (VBP to VDD), the pseudo-resistor bias vg parked at VCM, reset held inside, OUT to VSS, pull-up off |
+| x | 1 | 0 | reset: VN, VP, the pseudo-resistor stacks' middle nodes and BPO held at VCM, the OTA's first stage on its mirror's diode; no loop closed around the OTA |
+| x | 1 to 0 | 0 | settle phase, about 5 ms after the internal reset ends: settle stacks beside the pseudo-resistors, fL 150 to 320 Hz |
+| x | x | 1 | power-down: every bias off (VBP to VDD), the pseudo-resistor biases parked at VCM, reset held inside, OUT to VSS, pull-up off |
+
+The reset is also held inside, with vg and the settle biases parked at VCM, from a
+supply ramp or PD's fall until the power-on hold's timers run out (Power-up and wake-up,
+below).
 
 Each sensor stays biased in every mode but power-down, so a sensor change moves no
 current and heats nothing. In power-down the reference current still flows if the chip
@@ -85,7 +94,9 @@ does not stop it: the macro takes it to VDD and draws nothing else but leakage.
 
 ## Tester sequence
 
-Power up with RST or PD high (Settling after power-up, below).
+Power up with any RST and PD: the power-on hold parks vg and the settle biases and holds
+the band-pass reset until its timers run out, then the settle phase follows (Power-up and
+wake-up, below).
 
 Trim, at T1 = 0 C and at T2 = 70 C, PD = 0, RST = 0, SEL = 0:
 
@@ -100,22 +111,21 @@ changes is not simulated.
 
 Tone, at the test temperature:
 
-1. Raise RST; set SS = i, D5..D0 = code of sensor i, SEL = 1 (and PD = 0 to wake).
-2. Hold RST for 1 ms, and let it fall on a rising zero crossing of the heating (the
-   benches do), or with the tile idle. Released on a tone peak, BPO starts off by the
-   tone's amplitude at BPO and takes up to 23 ms to come within 20 mV
-   (`signoff/pending`, change-release-phase).
-3. Wait: at every corner the tone is within 1% of its settled value at most 1 ms after
-   RST falls and BPO within 20 mV of rest at once (rows change_tone, change_settle,
-   wakeup_tone, wakeup_settle, below). With the transistors' mismatch the OTA's offset
-   is stored at release, about 81 times itself at BPO at code 63: samples at tt took up
-   to 10 ms to come within 20 mV (`signoff/pending`, change-offset-mismatch). The tone
-   itself is within 1% at once, since the lock-in takes out a slow drift. If the tile
-   was idle when RST fell, the wait counts from the start of toggling instead (next
-   section).
+1. Raise RST; set SS = i, D5..D0 = code of sensor i, SEL = 1.
+2. Hold RST for 1 ms and release it at any time: the tester needs to know neither the
+   tone's phase at the sensor nor the OTA's offset. The settle phase that follows on the
+   chip takes out both.
+3. Wait 10 ms after RST falls. The rows change_settle and change_tone (BPO within 20 mV of
+   rest, the tone within 1% of its settled value) hold at every corner and at 10 mismatch
+   samples at tt and at ss_cold, with RST falling on the tone's worst peak (Sensor change,
+   wake-up and power-up, below). If the tile was idle when RST fell, the wait counts from
+   the start of toggling instead (next section).
 4. Lock-in on V(OUT) over whole cycles (`chott/lockin.py`: DC, drift, the tone and its
    2nd and 3rd harmonics). 4 cycles after 1 ms is what the trim bench uses without
    noise; with the macro's noise, 0.1 s gives about 0.2% sigma (below).
+
+Wake-up: PD falls, with RST held 1 ms or not; wait 11 ms after PD falls (10 ms after a
+1 ms RST), then lock in. Power-up: wait 11 ms after the supply is up.
 
 ## Wait after toggling starts
 

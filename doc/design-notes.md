@@ -668,8 +668,9 @@ from VBP: eight mirror units in series (2.5 nA) into an nfet diode, one unit of 
 into a PMOS diode of five mirror units, and one mirror unit (0.1 nA) into each timer's
 MIM capacitor. Each capacitor is cleared to VSS by an nfet and read by a long-L inverter
 and an L = 0.5 inverter. Timer A (2 units of 4.2 um) is cleared by PD and gives PORD,
-timer B (7 units) is cleared by PARK and gives HOLDD, timer S (18 units, about 0.22 ms a
-unit at tt) is cleared by RSTI and gives STLT. The logic makes PARK = PD | ~PORD,
+timer B (7 units) is cleared by PARK and gives HOLDD, timer S (about 0.22 ms a unit at
+tt; 18 units here, 22 since the settle phase was measured, "Settle phase" below) is
+cleared by RSTI and gives STLT. The logic makes PARK = PD | ~PORD,
 RSTI = RST | PARK | ~HOLDD and STL = RSTI | ~STLD. The figures below are from
 `signoff sim signoff/chott.toml hold --corner C --samples 0` and
 `signoff sim signoff/crossings.toml hold`, schematic chott_hold and chott_bpf with the
@@ -693,8 +694,9 @@ at ff_hot to 2.41 nA (2.06 nA in release 2) and power at tt to 11.63 uW (11.62 u
 Wake-up now ends its internal reset t_A + t_B after PD falls, 2.55 ms at tt, where the
 tester's RST falls at 1 ms: the wakeup bench at tt reads tone_ms = 2 (0 in release 2),
 settle_ms = 0 and a 12.7 mV step, and change reads the same as before (14.58 mV, 0 ms)
-(`signoff sim signoff/chott.toml wakeup --corner tt --samples 0`, and change). STL and
-PARK reach no switch yet, so the band-pass's own settle phase is not in these figures.
+(`signoff sim signoff/chott.toml wakeup --corner tt --samples 0`, and change). These
+figures were taken before PARK and STL reached the band-pass; the settle phase's own are
+under "Settle phase" below.
 
 ## PORD rose during a fast supply ramp
 Cause: while VDD rises in 10 us, the first stage's long-L PMOS stays below its threshold
@@ -754,3 +756,87 @@ falls 0.18 ms before the ramp's end at tt, 0.39 ms before at ff_hot (VDD near 1.
 PARK's fall, so at ff_hot the internal reset ends 1.07 ms after the ramp's end. A longer
 t_A would delay every wake-up from PD by as much; whether vg, freed while the supply
 still rises, is at rest when RSTI falls is for the power-up bench of the band-pass.
+
+## Settle phase (R16, R17, R21)
+After every internal reset the band-pass runs a settle phase of about 5 ms, timed by
+chott_hold's timer S, in which a second path in parallel with each pseudo-resistor stack
+raises the low corner to 151 to 258 Hz (`signoff sim signoff/chott.toml phase`, every
+corner). The P path is three lvt units W=1 L=1 in series from VN to BPO and its twin from
+VP to VCM, each in a well on VCM, on a gate node vs that a copy of the replica loop sets:
+its replica is 17 units of the stacks' own shape, so a stack's conductance is the loop's
+0.1 nA over (17 x 3) Vt with no shape factor between them. The N path, twelve lvt nfet
+units W=0.42 L=1 on vsn from a mirrored copy loop, has about 7% of the P path's
+conductance. Both copy loops run from their own 0.1 nA PMOS diode (pc), so vg and its
+loop never see the phase. To end the phase vs goes to VDD on a 20 nA mirror unit and vsn
+to VSS on a 1 nA nd unit. The OTA's first stage is held on its mirror's diode while BPO is
+pinned. Over the phase's end vg moves 0.59 to 0.78 mV against VCM, the bias devices keep
+78 to 96 mV over Vdsat, and 0.5 ms after it the gates sit within 0.05 mV of their rails
+(same runs). pm_ota in the phase is within 2 deg of the normal loop's.
+
+## A P settle stack alone slewed a step down at fL x Vt
+Cause: a PMOS pseudo-resistor on a fixed gate and well conducts exponentially while BPO
+is above VN, but with BPO below VN no more than its forward current, g Vt. A step of
+-244 mV (4 mV of offset at code 31) slewed at fL x Vt, 20 to 33 mV/ms, and with the PMOS
+path alone took 82 ms to come within 20 mV at tt (scratch decks with an offset source at
+the OTA's input, schematic band-pass, transistors elsewhere).
+Fix: an NMOS stack beside it, which conducts exponentially the other way.
+
+## An equal N stack made the phase rest where BPO does not
+Cause: with P and N stacks of equal conductance the path conducts as a sinh and the
+0.5 K tone (40 mV at BPO) rectifies to nothing, while the pseudo-resistors rectify it to
+12 to 14 mV below VCM: the phase settled 12 mV above the rest that BPO drifts to over the
+next 100 ms. With the N stack at a tenth the phase's rest was 3.4 mV above it, at 3% 1.7 mV
+but the 3.2 mV step down of a 1.5-sigma sample was still moving 1.1 mV a cycle when a
+4.5 ms phase ended (scratch 130 ms records at tt; `signoff sim signoff/chott.toml modes
+--corner tt --samples 10`).
+Fix: the N stack at about 7% of the P stack. `make rest-check` compares the phase's rest
+with the end of a 150 ms record at each corner (`runs/rest_check.txt`).
+
+## The OTA's offset railed BPO at release
+Cause: with RST held the open-loop OTA sat at a rail, pushed there by its offset, and BPO
+was pinned through 1.2 kOhm. At release BPO swung towards that rail faster than the loop
+could close through C2, the settle stack under a VSG of 1 V carried uA into VN, and VN
+overshot by 240 mV; the loop then held BPO at the bottom rail while VN came back through
+the stack's slow direction, over 20 ms (scratch, -4 mV offset at tt). The OTA's current
+into the pinned BPO also moved VCM by 15 mV through the bench's 10 kOhm.
+Fix: XRC holds the first stage's output on its mirror's diode while BPO is pinned, so the
+OTA sits balanced and BPO leaves the reset from its small-signal state; V(VCM) now moves
+0.15 to 0.24 mV while RST is held (modes, vcm_rst_mv).
+
+## Gate edges moved vg and VCM
+Cause: the first gate switches took vs to VDD and vsn to VSS in a few ns, and the edges
+reached VCM through the stacks' gate capacitance and the copy replicas' sources, and vg
+with it through its replica: vg moved 15 mV for some 10 ns (phase bench, tt).
+Fix: vs and vsn move on limited currents (20 nA and 1 nA), and the bench reads vg against
+VCM, the source and well of its replica and of every stack, since a common spike of both
+is nothing the stacks see; vg alone moves 2.7 mV for 10 ns. The trapezoidal rule rang for
+some 10 ns after the edges by a few mV, so the phase bench integrates with gear.
+
+## The settle loops on PL slowed vg's return
+Cause: the copy loops' 0.1 nA sources first mirrored PL, three more units on it. PL starts
+at VDD after a supply ramp or power-down and comes down on its own 0.1 nA, about 0.7 V/ms;
+after a 10 us ramp vg was 20 mV off its rest when the internal reset ended (settle, tt).
+Fix: the copy loops have their own diode pc, and while PARK is high an nd unit adds 1 nA to
+PL and to pc, through two L = 4 um nfets in series on PL (one leaked 0.74 pA at ff_hot
+at 1.3 V, into a node where each pA is 1%; two in series leak 0.43 pA, rst_leak). vg is now
+within 0.1 mV of rest when the internal reset ends after every ramp (settle, modes).
+
+## rst_leak fell back to a transient operating point
+Cause: with the settle path's fA nodes the operating point at reltol 1e-5 failed at tt and
+ss_cold and ngspice fell back to a transient one, which read a leak ratio of 1e6.
+Fix: reltol 1e-4 at abstol 1e-16; the leak ratios read 1.6e-4 to 1.4e-3 (rst_leak, every
+corner). KLU with noopiter converged at tt and failed at ss_cold.
+
+## Long N units lifted the tone in the phase
+Cause: N stacks of three W=0.42 L=4 units raised the 1 kHz gain in the phase by 0.93% at
+tt, against 0.08% with either stack alone (scratch AC, tone source to BPO, code 31): the
+long units' channel charge coupled the two stacks through their shared gate and well.
+Fix: twelve W=0.42 L=1 units, the same W/L in series: 0.02% at tt; the phase bench prints
+the gain in the phase against after it at code 63 (-0.78 to +0.49%).
+
+## The phase's end steps BPO (observed)
+Not a failure of a row. At the phase's end the pseudo-resistors' state freezes the tone's
+share that the settle path was carrying, up to fL/f of the tone's 40 mV at BPO, and BPO's
+average steps by up to 8 mV, then decays on the low corner. The cycle in which it happens
+reads the tone 1 to 3% off, so the tone's settling time is the phase's end plus a cycle
+at most. A phase that fades over several ms would take the step away; it was not built.
