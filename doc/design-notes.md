@@ -619,9 +619,13 @@ sensors' G0 differ by up to 5e-5 for the same reason.
 Fix: none by tolerance. The bench keeps ngspice's defaults, now written out, since L1
 costs up to 63% more time and is no steadier, so its time in CI is unchanged. The R23
 crossing is a corner of `signoff/crossings.toml` (ff_hot_lv_rc_low), one more gain run of
-52 s of ngspice CPU; its step reads 1.6036% and is listed in `signoff/pending`. The other
-crossings read 1.59102 to 1.59131% and the locked corners 1.5908 to 1.59109%
-(`signoff sim signoff/crossings.toml gain --samples 0`).
+52 s of ngspice CPU. Before the settle path its step read 1.6036%, listed in
+`signoff/pending`; the other crossings read 1.59102 to 1.59131% and the locked corners
+1.5908 to 1.59109% (`signoff sim signoff/crossings.toml gain --samples 0`). With the
+settle path in the band-pass, off at every code, the operating points land elsewhere and
+the R23 crossing reads 1.59108% (`signoff sim signoff/crossings.toml gain --corner
+ff_hot_lv_rc_low`), so the pending row covered nothing and went. The scatter stays: any
+change to the circuit can move the step by 1.2e-4 either way, at any corner.
 Open: the margin has to grow past the scatter, for example by weights slightly above
 binary when the array is next redrawn (R23: 1.553% at a span of 2.01). A bench that can
 measure the step to 1e-5 would need the stacks' VDS solved to well under a uV. Tried in
