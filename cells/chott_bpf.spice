@@ -124,10 +124,10 @@ XSK2  q1   nd  q2  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2
 XSK3  q2   nd  q3  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSK4  q3   nd  q4  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSK5  q4   nd  VSS VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* N side, vrn: the same loop mirrored. Its replica is 58 lvt nfet units W=1 L=1 in an
+* N side, vrn: the same loop mirrored. Its replica is 81 lvt nfet units W=1 L=1 in an
 * isolated p-well on VCM (deep n-well on VDD), as are the N stacks; against the stacks'
-* stacks' twelve W=0.42 L=1 units in series it sets each N stack to about 7% of a P stack
-XNR   yn   vrn VCM VCM sky130_fd_pr__nfet_01v8_lvt W=1 L=1 m=58 mult=58 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* stacks' twelve W=0.42 L=1 units in series it sets each N stack to about 5% of a P stack
+XNR   yn   vrn VCM VCM sky130_fd_pr__nfet_01v8_lvt W=1 L=1 m=81 mult=81 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * common gate on VBP: some 1e5 times below the mirror unit's current density it holds yn
 * about 0.4 V under VDD
 XNCG  vrn  VBP yn  VDD sky130_fd_pr__pfet_01v8     W=10 L=1 ad=2.9 as=2.9 pd=20.6 ps=20.6

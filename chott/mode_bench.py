@@ -260,6 +260,7 @@ def settling(record, event, start_s, release_s, run):
     phase_end = falls(record, STL, release_s)
     bpo_from_release = modes.cycles(t, record[BPO], release_s, TONE_HZ)
     rest = phase_rest(bpo_from_release, release_s, phase_end)
+    inside = [c.average for c in bpo_from_release if c.start + 1 / TONE_HZ <= phase_end + 1e-9]
     bpo = modes.cycles(t, record[BPO], start_s, TONE_HZ)
     out = modes.cycles(t, record["v(out)"], start_s, TONE_HZ)
     if out[-TONE_CYCLES].start < phase_end + 1 / TONE_HZ:
@@ -280,6 +281,7 @@ def settling(record, event, start_s, release_s, run):
         f"{event}_release_ms": 1e3 * (release_s - start_s),
         f"{event}_phase_ms": 1e3 * (phase_end - release_s),
         f"{event}_rest_vcm_mv": 1e3 * (rest - float(np.mean(record["v(vcm)"][t >= phase_end]))),
+        f"{event}_phase_last_mv": 1e3 * (inside[-1] - inside[-2]),
         f"{event}_first_mv": 1e3 * (bpo_from_release[0].average - rest),
         f"{event}_settle_ms": 1e3 * modes.settle_time(bpo, rest, BAND_V),
         f"{event}_tone_settled_mv": 1e3 * settled,

@@ -793,8 +793,12 @@ next 100 ms. With the N stack at a tenth the phase's rest was 3.4 mV above it, a
 but the 3.2 mV step down of a 1.5-sigma sample was still moving 1.1 mV a cycle when a
 4.5 ms phase ended (scratch 130 ms records at tt; `signoff sim signoff/chott.toml modes
 --corner tt --samples 10`).
-Fix: the N stack at about 7% of the P stack. `make rest-check` compares the phase's rest
-with the end of a 150 ms record at each corner (`runs/rest_check.txt`).
+Fix: the N stack at about 5% of the P stack. At 4% a 1.5-sigma sample's 44 mV step down
+(its offset near zero, the tone's stored peak against it) still moved 2.6 mV a cycle at
+ss_cold when its phase ended; at 7% the phase's rest sat 2.1 mV (tt) and 2.5 mV (ss_cold)
+above the 150 ms rest (`signoff sim signoff/chott.toml modes --corner tt,ss_cold --samples
+10`, `make rest-check`). `make rest-check` compares the two at each corner
+(`runs/rest_check.txt`).
 
 ## The OTA's offset railed BPO at release
 Cause: with RST held the open-loop OTA sat at a rail, pushed there by its offset, and BPO
