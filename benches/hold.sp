@@ -52,7 +52,7 @@ foreach ramp 10us 1ms
   alter @vdd[pwl] = [ 0 0 $&rise $&supply ]
   alter @vrst[pwl] = [ 0 0 1 0 ]
   alter @vpd[pwl] = [ 0 0 1 0 ]
-  tran 1u 12m 0 2u uic
+  tran 10u 12m 0 10u uic
   meas tran park_fall when v(park)=$&half fall=1
   meas tran rsti_fall when v(rsti)=$&half fall=1
   meas tran stl_fall when v(stl)=$&half fall=1
@@ -68,7 +68,7 @@ foreach ramp 10us 1ms
 
 * RST HELD THROUGH THE RAMP
   alter @vrst[pwl] = [ 0 $&supply $&rst_off $&supply $&rst_off_edge 0 ]
-  tran 1u 13m 0 2u uic
+  tran 10u 13m 0 10u uic
   meas tran park_fall when v(park)=$&half fall=1
   meas tran rsti_fall when v(rsti)=$&half fall=1
   meas tran stl_fall when v(stl)=$&half fall=1
@@ -84,7 +84,7 @@ foreach ramp 10us 1ms
 * PD HELD THROUGH THE RAMP
   alter @vrst[pwl] = [ 0 0 1 0 ]
   alter @vpd[pwl] = [ 0 $&supply $&pd_off $&supply $&pd_off_edge 0 ]
-  tran 1u 12m 0 2u uic
+  tran 10u 12m 0 10u uic
   meas tran park_fall when v(park)=$&half fall=1
   meas tran rsti_fall when v(rsti)=$&half fall=1
   meas tran stl_fall when v(stl)=$&half fall=1
@@ -109,7 +109,7 @@ end
 alter @vdd[pwl] = [ 0 $&supply 1 $&supply ]
 alter @vpd[pwl] = [ 0 0 1 0 ]
 alter @vrst[pwl] = [ 0 0 0.5m 0 0.50002m $&supply 1.5m $&supply 1.50002m 0 ]
-tran 1u 9m 0 2u
+tran 10u 9m 0 10u
 meas tran rsti_fall when v(rsti)=$&half fall=1
 meas tran stl_fall when v(stl)=$&half fall=1
 let ts = 1000*(stl_fall - rsti_fall)

@@ -35,6 +35,11 @@ foreach sensor 0 1 2 3
           set tag = _after
         end
         if $phase = 2
+          * the phase changes the loop only below a few kHz, which the sensor does not
+          * enter: sensor 0 alone carries it
+          if $sensor > 0
+            continue
+          end
           alter vstld dc = 0
           set tag = _in
         end

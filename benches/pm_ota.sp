@@ -3,7 +3,7 @@
 * buses; the loop is broken at VN between the array and the OTA's input. The loop has no
 * DC path through C2, so loop_gain_db is the in-band peak of |T|. The settle timer's output
 * is left to itself and the logic's input STLD is driven: each case runs after the settle
-* phase (STLD high) and in it (STLD low), and pm_deg is the worst of both.
+* phase (STLD high), sensor 0's cases in it too (STLD low), and pm_deg is the worst of all.
 .include cells/chott.spice
 .option gmin=1e-15
 .param code=0 sel=0

@@ -11,9 +11,10 @@
 * parked; chott_bpf is a schematic cell, so their devices are read: channel and the drain
 * junction on vg and on PL, each as a magnitude. Every pA on vg or PL is 1% of the replica
 * loop's 0.1 nA.
-* reltol 1e-4: at 1e-5 the operating point of the settle path's fA nodes failed at tt and
-* ss_cold and ngspice fell back to a transient one, whose leaks are meaningless
-.option gmin=1e-15 abstol=1e-16 reltol=1e-4
+* abstol 1e-16 resolves the fA leaks; reltol is ngspice's default: at 1e-5 and 1e-4 the
+* operating point of the settle path's fA nodes failed at tt or ss_cold and ngspice fell
+* back to a transient one, whose leaks are meaningless
+.option gmin=1e-15 abstol=1e-16 reltol=1e-3
 Vdd   vdd   0   {vdd}
 Vvcm  vcm   0   0.5
 Iiref vbp   0   1u
@@ -28,6 +29,15 @@ Vpark park  0   0
 Vstl  stl   0   0
 Xbpf  vdd 0 vcm vn vp bpo vbp rstb pdb pl park stl chott_bpf
 Btemp temperature 0 v = temper
+* the off settle stacks' inner nodes sit on their wells at VCM, held by junctions at zero
+* bias alone: started there, the operating point does not wander off into the transient
+* fallback that it found at ss_cold without them
+.nodeset v(xbpf.sf1)=0.5 v(xbpf.sf2)=0.5 v(xbpf.sg1)=0.5 v(xbpf.sg2)=0.5 v(xbpf.nf1)=0.5
++ v(xbpf.nf2)=0.5 v(xbpf.nf3)=0.5 v(xbpf.nf4)=0.5 v(xbpf.nf5)=0.5 v(xbpf.nf6)=0.5
++ v(xbpf.nf7)=0.5 v(xbpf.nf8)=0.5 v(xbpf.nf9)=0.5 v(xbpf.nf10)=0.5 v(xbpf.nf11)=0.5
++ v(xbpf.ng1)=0.5 v(xbpf.ng2)=0.5 v(xbpf.ng3)=0.5 v(xbpf.ng4)=0.5 v(xbpf.ng5)=0.5
++ v(xbpf.ng6)=0.5 v(xbpf.ng7)=0.5 v(xbpf.ng8)=0.5 v(xbpf.ng9)=0.5 v(xbpf.ng10)=0.5
++ v(xbpf.ng11)=0.5
 
 .control
 * kept in the constant plot across the analyses

@@ -126,7 +126,7 @@ XSK4  q3   nd  q4  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2
 XSK5  q4   nd  VSS VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * N side, vrn: the same loop mirrored. Its replica is 81 lvt nfet units W=1 L=1 in an
 * isolated p-well on VCM (deep n-well on VDD), as are the N stacks; against the stacks'
-* stacks' twelve W=0.42 L=1 units in series it sets each N stack to about 5% of a P stack
+* twelve W=0.42 L=1 units in series it sets each N stack to about 5% of a P stack
 XNR   yn   vrn VCM VCM sky130_fd_pr__nfet_01v8_lvt W=1 L=1 m=81 mult=81 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * common gate on VBP: some 1e5 times below the mirror unit's current density it holds yn
 * about 0.4 V under VDD
@@ -144,15 +144,15 @@ XNK7  n6   nd  n7  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2
 XNK8  n7   nd  n8  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNK9  n8   nd  n9  VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNK10 n9   nd  VSS VSS sky130_fd_pr__nfet_01v8     W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 0.2 pF on each gate node: the stacks' gates stay at AC ground in the phase, and the
-* charge of vs and vsn at the phase's start moves vr and vrn less
+* 0.2 pF on vr: the P stacks' gates stay at AC ground in the phase, and the charge of vs at
+* the phase's start moves vr less; vrn has the N replica's 81 gates
 XSC   vr   VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * SETTLE STACKS
 * in parallel with the pseudo-resistors during the settle phase (STL high), fL 100 to
 * 400 Hz with C2. A PMOS stack alone conducts exponentially only while BPO is above VN,
 * and below it no more than its forward current, so a step down slews at fL x Vt (20 to
-* 30 mV/ms). An NMOS stack beside it at about 7% of its conductance conducts
+* 30 mV/ms). An NMOS stack beside it at about 5% of its conductance conducts
 * exponentially the other way; so small a share leaves the 0.5 K tone's rectified offset
 * within a few mV of the pseudo-resistors' own, so the phase settles near where BPO rests
 * after it. The N stacks are twelve short units, not three of L = 4: the long units'
