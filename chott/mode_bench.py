@@ -178,6 +178,20 @@ def sensor_st(session, sensor, t):
     return (sense[2] - sense[0]) / 2 - r_sense * (current[2] - current[0]) / 2, r_sense
 
 
+def trim_sensor(session, sensor, t_op, k, table):
+    """One sensor's production code from the tester's reads and its sensor-only ST at
+    t_op: (code, ST in V/K, the figures to print)."""
+    result, v1, v2 = sensor_code(session, sensor, t_op, k, table)
+    st, r_sense = sensor_st(session, sensor, t_op)
+    return result.code, st, {
+        f"code{sensor}": result.code,
+        f"read{sensor}_0c_mv": 1e3 * v1,
+        f"read{sensor}_70c_mv": 1e3 * v2,
+        f"st_sensor{sensor}_mv_per_k": -1e3 * st,
+        f"r_sense{sensor}_mohm": r_sense / 1e6,
+    }
+
+
 def tones(session, sensor, amplitude):
     """The tone on sensor's tile and its aggressor, a full-swing square wave in phase, both
     from t = 0 on a zero crossing; an amplitude of 0 turns both off."""
@@ -437,15 +451,8 @@ def main(arguments):
     session.command(f"option temp={t_op!r}")
     operating_point(session)
 
-    figures = {}
-    result, v1, v2 = sensor_code(session, SENSOR, t_op, k, table)
-    codes = {SENSOR: result.code}
-    figures[f"code{SENSOR}"] = result.code
-    figures[f"read{SENSOR}_0c_mv"] = 1e3 * v1
-    figures[f"read{SENSOR}_70c_mv"] = 1e3 * v2
-    st, r_sense = sensor_st(session, SENSOR, t_op)
-    figures[f"st_sensor{SENSOR}_mv_per_k"] = -1e3 * st
-    figures[f"r_sense{SENSOR}_mohm"] = r_sense / 1e6
+    code, st, figures = trim_sensor(session, SENSOR, t_op, k, table)
+    codes = {SENSOR: code}
     session.command(f"alter vstep{SENSOR} dc = {OFFSET_V!r}")
     session.command(f"alter @vstep{SENSOR}[pwl] = [ 0 {OFFSET_V!r} 1 {OFFSET_V!r} ]")
     print(f"sensor {SENSOR}: {1e3 * OFFSET_V:g} mV in series with its source (Vstep{SENSOR}), "

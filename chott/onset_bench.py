@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from chott import lockin, modes, trim
-from chott.mode_bench import (ModeBenchError, operating_point, sensor_code, sensor_st,
-                              set_code, set_sensor, start, tone_on)
+from chott.mode_bench import (ModeBenchError, operating_point, set_code, set_sensor, start,
+                              tone_on, trim_sensor)
 from chott.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -134,17 +134,10 @@ def end_value(rec, name, cycles=REST_CYCLES):
 # BENCH
 
 def bench(session, run, t_op, k, table):
-    figures = {}
-    result, v1, v2 = sensor_code(session, SENSOR, t_op, k, table)
-    figures[f"code{SENSOR}"] = result.code
-    figures[f"read{SENSOR}_0c_mv"] = 1e3 * v1
-    figures[f"read{SENSOR}_70c_mv"] = 1e3 * v2
-    st, r_sense = sensor_st(session, SENSOR, t_op)
-    figures[f"st_sensor{SENSOR}_mv_per_k"] = -1e3 * st
-    figures[f"r_sense{SENSOR}_mohm"] = r_sense / 1e6
+    code, st, figures = trim_sensor(session, SENSOR, t_op, k, table)
 
     # THE TESTER'S STATE: sensor 0 at its code, SEL = 1, settled, tile idle
-    set_code(session, result.code, 1)
+    set_code(session, code, 1)
     set_sensor(session, SENSOR)
     operating_point(session)
     figures["bpo_start_vcm_mv"] = 1e3 * (session.value(BPO) - session.value("v(vcm)"))

@@ -224,8 +224,8 @@ their own runs (``signoff/chott_sense.toml``, ``chott_mirror.toml``,
      - A settle phase after every internal reset, timed on chip (chott_hold, about 6 ms
        after the reset ends): P stacks of three lvt W=1 L=1 units from VN to BPO and VP to
        VCM, each in a well on VCM, on a gate node vs biased by a copy of the replica loop
-       whose replica is 17 units of the stacks' own shape, fL 156 to 257 Hz; beside them N
-       stacks at about 7% of their conductance on vsn from a mirrored copy loop, so a step
+       whose replica is 14 units of the stacks' own shape, fL PHASEFL Hz; beside them N
+       stacks at about 5% of their conductance on vsn from a mirrored copy loop, so a step
        down does not slew at fL x Vt; the OTA's first stage is held on its diode during
        reset, so BPO leaves the reset from its small-signal state and an offset step no
        longer rails it (design notes "Settle phase")

@@ -8,7 +8,10 @@ selects one, and turns its tone into an 80 mV/K tone at OUT through a pseudo-dif
 capacitive-feedback band-pass, trimmed per sensor by a 6-bit code on static pins. With
 SEL = 0, OUT buffers the selected sensor's voltage and REFO its Kelvin line for the
 production trim at two tester temperatures. RST resets the band-pass after a change of
-sensor, code or power state; PD powers the macro down.
+sensor or code, and a settle phase timed on the chip then takes out the OTA's offset and
+the tone's value stored at the reset's end; PD powers the macro down. A power-on hold
+from the bias chain keeps the band-pass reset through every supply ramp and wake-up,
+whatever RST and PD do.
 
 ```
  tile i (0..3): [chott_sense] SENSE_i --- 1 mm shielded line ---+
@@ -19,9 +22,11 @@ sensor, code or power state; PD powers the macro down.
    [chott_array]  - side: SENSE/REFO --C1(code)--+--VN--C2-- BPO
                   + side: REFO -------C1max------+--VP--C2'- VCM
    [chott_bpf] lvt-input two-stage Miller OTA, replica-biased pseudo-resistors;
-               RST pins VN, VP and BPO to VCM; PD stops every bias
+               RST pins VN, VP and BPO to VCM; PD stops every bias; settle stacks
+               beside the pseudo-resistors for about 5 ms after every reset
    [chott_buf] SEL ? BPO : SENSE --> OUT (OUT to VSS in PD)
-   D5..D0 SEL SS1 SS0 RST PD --[chott_ctrl]-- switch drives
+   [chott_hold] power-on hold and settle timer on the bias chain
+   D5..D0 SEL SS1 SS0 RST PD --[chott_ctrl]-- switch drives, park, internal reset
 ```
 
 BPO = -(C1(code)/C2) x (V(SENSE) - V(REFO)) at 1 kHz for the selected sensor, with gains
@@ -30,13 +35,14 @@ BPO = -(C1(code)/C2) x (V(SENSE) - V(REFO)) at 1 kHz for the selected sensor, wi
 sensor `chott_sense` are `SENSE SENS_S`. The datasheet (`doc/datasheet.md`) gives the
 ports, the modes, the tester's sequence, the line rule and every figure with its run.
 
-**Tester's sequence.** Power up with RST or PD high. Trim: SEL = 0; for each sensor SS = i, read V(OUT) - V(REFO) at
-0 C and 70 C; `chott/trim.py` returns a code per sensor and refuses, naming it, a sensor
-with an open or shorted line or an ST outside 1.0 to 2.0 mV/K. Tone: raise RST, set SS,
-that sensor's code on D5..D0 and SEL = 1 (PD = 0), hold RST 1 ms and release it on a
-rising zero crossing of the heating or with the tile idle, wait (the tone is within 1%
-at most 1 ms after RST falls at every corner), then lock in on OUT over whole cycles.
-REFO is read with a meter of at least 10 GOhm.
+**Tester's sequence.** Power up with any RST and PD. Trim: SEL = 0; for each sensor SS = i,
+read V(OUT) - V(REFO) at 0 C and 70 C; `chott/trim.py` returns a code per sensor and
+refuses, naming it, a sensor with an open or shorted line or an ST outside 1.0 to 2.0 mV/K.
+Tone: raise RST, set SS, that sensor's code on D5..D0 and SEL = 1, hold RST 1 ms and
+release it at any time, wait 10 ms after RST falls, then lock in on OUT over whole
+cycles. After PD falls, or after the supply is up, wait 11 ms. After the tester starts
+toggling a tile with no reset, wait 38 ms. REFO is read with a meter of at least
+10 GOhm.
 
 **Line rule.** The sum of the coupling into a sensor and its line from every net that
 switches with the tone is at most 0.04 fF; the line is shielded on all sides by its
@@ -47,19 +53,20 @@ SENS_REF_i, with a SENS_REF_i shield over the sensor; each line at most 1 mm.
 The sensor, the mirror and the array with its switches are drawn (`layout/chott_layout.py`)
 and every row of `signoff run signoff/chott.toml` simulates their extracted netlists
 (capacitance only) with four sensors, each on its own tile ground with its line model; the
-mux, the band-pass and the buffer are simulated from their schematics with junction
-areas and estimated top-level wire loads; the switch drivers are the gate netlist of the
+mux, the band-pass, the buffer and the power-on hold are simulated from their schematics
+with junction areas and estimated top-level wire loads; the switch drivers are the gate
+netlist of the
 stock OpenROAD flow (`rtl/chott_ctrl.sv`), its kit cells extracted from the kit's layout
 with capacitance. Each bench judges every sensor and prints the worst under the row's
 name. "extracted" in the source column means that the drawn cells of the row are
 extracted. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high), ff_hot
-(ff, 1.98 V, 70 C, res and cap low). The run is `signoff run signoff/chott.toml` (at commit 17684e9, a clean-clone CI run)
-unless the run column names another configuration.
+(ff, 1.98 V, 70 C, res and cap low). The run is `signoff run signoff/chott.toml` (at commit
+559b1b9, a clean-clone CI run) unless the run column names another configuration.
 
 The locked rows of the specification are st_min, nonlin, sens_tt, sens_corners,
 sens_trimmed, noise, pm_ota, pm_buf, power, gain_low, gain_high, gain_step, sense_pole,
 model_agree, logic_bench and the three flow rows; the others are the project's own, from
-the plan, its reviews and release 2.
+the plan, its reviews and releases 2 and 3.
 
 | row | limit | value | worst at | source | run |
 |---|---|---|---|---|---|
@@ -67,37 +74,44 @@ the plan, its reviews and release 2.
 | nonlin | at most 1% of span (stretch 0.5%) | 0.0233% | ff_hot | extracted | `st` |
 | sens_tt | 80 mV/K within 1.5% | 80.136 mV/K | tt | extracted | `trim` |
 | sens_corners | 80 mV/K within 1.5% | 79.980 to 80.213 mV/K | every corner | extracted | `trim` |
-| sens_trimmed | 80 mV/K within 1.5% | 79.48 to 80.68 mV/K (worst +0.85%) | ss_cold sample 8; 20 samples at each corner | extracted | `trim` |
+| sens_trimmed | 80 mV/K within 1.5% | 79.53 to 80.56 mV/K (worst +0.70%) | ss_cold sample 19; 20 samples at each corner | extracted | `trim` |
 | noise | at most 50 mK (stretch 25 mK) | 14.03 mK | ff_hot | extracted | `noise` |
-| pm_ota | at least 55 deg | 90.7 deg | ff_hot | extracted | `pm_ota` |
+| pm_ota, in and after the settle phase | at least 55 deg | 90.7 deg | ff_hot | extracted | `pm_ota` |
 | pm_buf | at least 55 deg | 66.8 deg | ff_hot | extracted | `pm_buf` |
-| power, four sensors biased | at most 30 uW (plan 15 uW) | 11.62 uW | tt | extracted | `power` |
+| power, four sensors biased | at most 30 uW (plan 15 uW) | 11.63 uW | tt | extracted | `power` |
 | gain_low | at most 40 | 39.928 | ss_cold | extracted | `gain` |
-| gain_high | at least 80 | 80.142 | ff_hot | extracted | `gain` |
+| gain_high | at least 80 | 80.138 | ff_hot | extracted | `gain` |
 | gain_step | at most 1.6% | 1.5911% | ff_hot | extracted | `gain` |
 | sense_pole | at least 10 kHz | 13.32 kHz | ss_cold | extracted | `gain` |
-| f_low | at most 20 Hz | 13.71 Hz | ff_hot | extracted | `gain` |
-| f_low_rise, over release 1's 3.56, 6.49, 13.84 Hz | at most 10% | +0.04% | ss_cold (tt -0.10%, ff_hot -0.93%) | extracted | `gain` |
-| model_agree | at most 2% (goal 0.5%) | 0.047% | ss_cold | model against extracted | `model` |
-| model_sens | 78.8 to 81.2 mV/K | 79.946 to 80.178 mV/K | every corner | model | `model` |
-| change_settle: BPO within 20 mV of rest after RST falls | at most 10 ms | 0 ms | every corner | extracted | `change` |
-| change_tone: tone within 1% after RST falls | at most 10 ms | 0 ms | every corner | extracted | `change` |
-| change_step: step at RST's release | at most 20 mV | 15.96 mV | ss_cold | extracted | `change` |
-| wakeup_tone | at most 10 ms | 0 ms | every corner | extracted | `wakeup` |
-| wakeup_settle | at most 10 ms | 0 ms | every corner | extracted | `wakeup` |
-| pd_current, beyond the reference | at most 100 nA | 2.06 nA | ff_hot | extracted | `pd_current` |
+| f_low | at most 20 Hz | 13.67 Hz | ff_hot | extracted | `gain` |
+| f_low_rise, over release 1's 3.56, 6.49, 13.84 Hz | at most 10% | +0.004% | ss_cold (tt and ff_hot lower, down to -1.26%) | extracted | `gain` |
+| model_agree | at most 2% (goal 0.5%) | 0.050% | ss_cold | model against extracted | `model` |
+| model_sens | 78.8 to 81.2 mV/K | 79.940 to 80.176 mV/K | every corner | model | `model` |
+| change_settle, change_tone: BPO within 20 mV of rest, tone within 1%, after RST falls | at most 10 ms | 0 ms, 6 ms | tt | extracted | `modes` |
+| change_step: first cycle after a release on a zero crossing | at most 20 mV | 2.18 mV | ss_cold | extracted | `modes` |
+| wakeup_settle, wakeup_tone, after RST falls | at most 10 ms | 2 ms (tt), 8 ms (ss_cold) | | extracted | `modes` |
+| powerup_settle, powerup_tone, after the ramp | at most 11 ms | 3 ms (tt), 9 ms (ss_cold) | | extracted | `modes` |
+| the six rows above with mismatch | 10, 10, 10, 10, 11, 11 ms | 1, 7, 3, 9, 4, 10 ms | 10 samples at tt and at ss_cold | extracted | `modes` |
+| pd_current, beyond the reference | at most 100 nA | 2.38 nA | ff_hot | extracted | `pd_current` |
 | crosstalk, unselected sensor's 0.5 K tone | at most 0.1% | 0.00017% | ff_hot | extracted | `crosstalk` |
 | line_coupling (stretch 12.5 mK/fF) | printed | 8.35, 10.16, 12.72 mK/fF (stretch missed at ff_hot) | ss_cold, tt, ff_hot | extracted | `crosstalk` |
 | pullup on the SENS_REF bus, SEL = 0 | at most 1 nA | 0.67 nA | ff_hot | extracted | `crosstalk` |
-| reset_leak, over a stack's g Vt | at most 0.1 | 0.0016 | tt | schematic chott_bpf | `rst_leak` |
-| bias_switch_leak, vg, PL and yr | at most 1 pA | 0.071 pA | ff_hot | schematic chott_bpf | `rst_leak` |
-| logic_bench | 0 failures | 0 of 45584 checks, RTL and gate netlist each | one run | Icarus | `logic` |
-| flow_setup, flow_hold | at least 0 ns | 4.936 ns, 4.156 ns | slow, fast | routed by the stock flow | `flow` |
+| reset_leak, over a stack's g Vt | at most 0.1 | 0.0015 | tt | schematic chott_bpf | `rst_leak` |
+| bias_switch_leak, vg, PL and yr | at most 1 pA | 0.43 pA | ff_hot | schematic chott_bpf | `rst_leak` |
+| phase_fl, low corner in the settle phase | 100 to 400 Hz | 182 to 313 Hz | ss_cold, ff_hot | extracted | `phase` |
+| phase_headroom, bias devices in the phase | at least 50 mV | 78.4 mV | ss_cold | schematic chott_bpf | `phase` |
+| phase_vg_move, vg against VCM across the phase's end | at most 1 mV | 0.80 mV | ff_hot | extracted | `phase` |
+| phase_gate_off, settle gates 0.5 ms after the phase | at most 100 mV | 0.041 mV | ff_hot | extracted | `phase` |
+| f_low_after_phase | at most 20 Hz | 13.67 Hz | ff_hot | extracted | `phase` |
+| hold_gap, park's release to the reset's end | at least 1 ms | 1.455 ms (1.490 ms over 10 samples at tt) | ff_hot | schematic chott_hold | `hold` |
+| logic_bench | 0 failures | 0 of 410350 checks, RTL and gate netlist each | one run | Icarus | `logic` |
+| flow_setup, flow_hold | at least 0 ns | 4.71 ns, 4.156 ns | slow, fast | routed by the stock flow | `flow` |
 | flow_route | 0 violations | 0 | one run | routed by the stock flow | `flow` |
-| headroom | at least 50 mV | 61.2 mV | ff_hot | extracted | `headroom` |
-| settle | at most 1 s | 0.85 s (supply ramp, RST low) | ff_hot | extracted | `settle` |
+| headroom | at least 50 mV | 61.1 mV | ff_hot | extracted | `headroom` |
+| settle, supply ramps with any RST and PD, 2 K step | at most 1 s | 17.2 ms (2 K step; ramps 5.7 ms) | ff_hot | extracted | `settle` |
+| powerup_vg, vg where the internal reset ends | at most 2 mV | 1.14 mV | tt | extracted | `settle` |
 | bounce | at most 7.5 mK | 1.31 mK | ff_hot | extracted | `bounce` |
-| gain_sigma | sigma/mean at most 0.15% | 0.104% | tt, 20 samples | extracted | `gain_spread` |
+| gain_sigma | sigma/mean at most 0.15% | 0.124% | tt, 20 samples | extracted | `gain_spread` |
 | band | at most 1.5% | 0.36% | ff_hot | extracted | `band` |
 | sense_pole_cross | at least 10 kHz | 11.07 kHz | ff, 1.98 V, 70 C, res and cap high | extracted | `signoff run signoff/crossings.toml` |
 | gain_low_cross, gain_high_cross, step_cross | 40, 80, 1.6% | 39.920, 80.136, 1.5913% | six crossings | extracted | `signoff run signoff/crossings.toml` |
@@ -111,19 +125,19 @@ Drawn cells: chott_sense 18.9 x 12.1 um (229 um2), chott_mirror 43.3 x 45.1 um (
 the four outputs interleaved in the centre), chott_array with its switches
 150.2 x 125.4 um; each passes DRC in KLayout's and Magic's decks and LVS in its own
 configuration. Pictures are in `doc/plots/`. The mux, the band-pass, the buffer, the
-drivers and the whole macro with its abstract are not drawn yet.
+power-on hold, the drivers and the whole macro with its abstract are not drawn yet.
 
 Rows not yet met, and parts not built yet, are listed in `signoff/pending`, which CI
 prints; every row of the specification is met on the cells as built. Figures of the plan
 (not of the specification) that are missed are listed there too: the mirror's drift
 spread with mismatch, the 12 kHz sense-pole target at the passive crossing, the array's
-fixed VN-to-bit coupling; and release 2's open cases: the OTA's offset stored at RST's
-release with mismatch, a release on a tone peak, the line-coupling stretch at ff_hot and
-the whole macro's layout. The gain step at the crossing ff, 1.62 V, 70 C, res and cap
-low reads 1.6036%: each code's gain depends by up to 1.2e-4 on the operating point that
-ngspice lands on, at every tolerance that solves (`signoff sim signoff/crossings.toml gain
---corner ff_hot_lv_rc_low`). The design notes (`doc/design-notes.md`) give each with its
-cause; `doc/design_review.rst` gives every review finding with the run that covers it.
+fixed VN-to-bit coupling, the line-coupling stretch at ff_hot, the CI time and the whole
+macro's layout. The gain step's margin, 0.009 points, is below what the gain bench
+resolves: each code's gain depends by up to 1.2e-4 on the operating point that ngspice
+lands on, at every tolerance that solves, and before the settle path the crossing ff,
+1.62 V, 70 C, res and cap low read 1.6036% (design notes). The design notes
+(`doc/design-notes.md`) give each with its cause; `doc/design_review.rst` gives every
+review finding with the run that covers it.
 
 ## Set-up
 
@@ -148,13 +162,15 @@ Other targets: `make layout` (writes `build/gds/` for the three drawn cells), `m
 `make tables` (trim gain table and curvature from the typical corner, drawn cells
 extracted), `make ctrl` (the stock OpenROAD flow of the switch drivers, then
 `rtl/chott_ctrl.gates.v` and `cells/chott_ctrl.spice` from its netlist, about 100 s),
-`make plots` (st, gain, noise, trim, change and wakeup at tt, one at a time, and the
+`make plots` (st, gain, noise, trim and modes at tt, one at a time, and the
 datasheet's plots and layout pictures in `doc/plots/`; it stops when `runs/model_mc.csv`
 is missing), `make plots-layout` (the layout pictures alone), `make crossings` (each block's
 shortest bench and each mode bench at the seven crossings, into `runs/`;
 `CROSSING_BENCHES="gain"` reruns some), `make trim-time` (one trim run at
 tt, timed, into `runs/`), `make onset` (the wait after the tester starts toggling a tile,
-once at each corner with its CPU time, into `runs/onset.txt`), `make model-mc` (the Verilog-A model over 200 mismatch draws
+once at each corner with its CPU time, into `runs/onset.txt`), `make rest-check` (the
+settle phase's rest against the end of a 150 ms record, once at each corner, into
+`runs/rest_check.txt`), `make model-mc` (the Verilog-A model over 200 mismatch draws
 at tt, into `runs/model_mc.*`; `MC_JOBS=4` runs four at a time) and `make lockin-long`
 (long lock-in records of the model at each corner with seeded noise, into
 `runs/lockin_long.*`).

@@ -81,7 +81,7 @@ tile's ground). It is 18.9 x 12.1 um.
 | 0 | 0 | 0 | trim reading: OUT = V(SENSE) of sensor SS; REFO = its SENS_REF; pull-up on the REFO bus |
 | 1 | 0 | 0 | tone: OUT = BPO, the selected sensor's tone at the code on D5..D0 |
 | x | 1 | 0 | reset: VN, VP, the pseudo-resistor stacks' middle nodes and BPO held at VCM, the OTA's first stage on its mirror's diode; no loop closed around the OTA |
-| x | 1 to 0 | 0 | settle phase, about 5 ms after the internal reset ends: settle stacks beside the pseudo-resistors, fL 150 to 320 Hz |
+| x | 1 to 0 | 0 | settle phase, about 5 ms after the internal reset ends: settle stacks beside the pseudo-resistors, fL 182 to 313 Hz |
 | x | x | 1 | power-down: every bias off (VBP to VDD), the pseudo-resistor biases parked at VCM, reset held inside, OUT to VSS, pull-up off |
 
 The reset is also held inside, with vg and the settle biases parked at VCM, from a
@@ -275,36 +275,79 @@ last half, that window reads -0.0098%.
 the trimmed sensitivity, by (dT2 - dT1)/70 K (`chott.trim.tester_error`; the trim test
 checks that +0.1 K at T2 gives +0.143%). Each tester temperature known to within 0.1 K
 costs at most 0.29% (opposite errors at the two insertions). The worst trimmed sample of
-the transistors is +0.85% (ss_cold sample 8) (row sens_trimmed, below), so the 1.5% limit
-leaves 0.65%: 0.1 K is the accuracy to ask of the tester.
+the transistors is +0.70% (ss_cold sample 19) (row sens_trimmed, below), so the 1.5% limit
+leaves 0.80%: 0.1 K is the accuracy to ask of the tester.
 
-## Sensor change, wake-up and power-down
+## Sensor change, wake-up and power-up
 
-`change`: sensor 0 is selected, trimmed and settled; sensor 3 sits 30 mV below it (its
-tile 20 K warmer, and mismatch) and carries the 0.5 K tone with its aggressor. SS goes
-from 0 to 3 and D to sensor 3's code on a zero crossing of the tone, with RST held 1 ms.
-`wakeup`: the macro is settled in power-down with sensor 0 selected at its code; PD
-falls with RST held 1 ms. Both take BPO's rest from the end of a 150 ms record.
+Every reset ends with a settle phase, timed on the chip by `chott_hold`'s timer S: for
+4.84 to 5.73 ms (ff_hot to ss_cold, 5.33 ms at tt) after the internal reset ends, a P
+stack of three short lvt units and an N stack of twelve sit beside each pseudo-resistor
+stack, on gate nodes of their own that copies of the replica loop bias, and the low corner
+rises to 182 to 313 Hz (`phase`, codes 0 and 63, every corner; 185 to 320 Hz at the seven
+crossings, `signoff run signoff/crossings.toml`). The OTA's offset, which the reset
+stores at BPO about 81 times over at code 63, and the tone's value at the instant the
+reset ends both decay within the phase. At its end the P gates go to VDD on a 20 nA
+current and the N gates to VSS on 1 nA; vg, the pseudo-resistors' own bias, moves at most
+0.80 mV against VCM and the gates are within 0.05 mV of their rails 0.5 ms later
+(`phase`). In the phase the OTA loop keeps 88.9 deg of margin or more (`pm_ota`), and the
+1 kHz gain at code 63 is -2.2 to +0.07% off its value after the phase.
 
-| bench | step at RST's release | BPO within 20 mV of rest | tone within 1% |
-|---|---|---|---|
-| change, tt | 14.6 mV | 0 ms | 0 ms |
-| wakeup, tt | 14.5 mV | 0 ms | 0 ms |
-| change, every corner (worst) | 16.0 mV (ss_cold) | 0 ms | 0 ms |
-| wakeup, every corner (worst) | 16.0 mV (ss_cold) | 0 ms | 0 ms |
+`modes` runs, in one session per corner or mismatch sample, after the production trim of
+sensor 3 from the tester's reads: the change from the trim's reads (sensor 0, code 0,
+SEL = 0) to sensor 3's tone (its code, SEL = 1) under 1 ms of RST; the wake-up from a
+settled power-down, RST held 1 ms; and the power-up from 0 V with the supply rising in
+10 us and RST and PD low. Sensor 3 sits 30 mV below sensor 0 and carries the 0.5 K tone
+with its aggressor, and each reset ends on the tone's worst peak: the one whose stored
+value adds to the offset, chosen from the sign of BPO - VCM at the session's operating
+point. Rest is the settle phase's own steady state, the mean of its last two whole
+cycles, which must agree within 2 mV; the settled tone is the lock-in over the record's
+last 5 cycles, after the phase.
 
-The step is the tone's rectified offset: with the tone on, the pseudo-resistors hold
-BPO's average about 12.7 mV below VCM, and RST pins BPO at VCM, so the first cycle after
-release starts that far from rest, inside the 20 mV band (the average in the plot).
+| event | reset ends after | BPO within 20 mV of rest | tone within 1% | corners | 10 samples at tt and ss_cold |
+|---|---|---|---|---|---|
+| change | RST's fall | after RST falls | after RST falls | 0 ms; 5 to 6 ms | 1 ms; 0 to 7 ms |
+| wake-up | 2.37 to 2.64 ms after PD falls | after RST falls | after RST falls | 0 to 2 ms; 3 to 8 ms | 0 to 3 ms; 2 to 9 ms |
+| power-up | 2.09 to 2.45 ms after the ramp | after the ramp | after the ramp | 0 to 3 ms; 7 to 9 ms | 0 to 4 ms; 4 to 10 ms |
 
-![sensor change and wake-up](plots/modes_tt.png)
+The rows are change_settle, change_tone, wakeup_settle and wakeup_tone (at most 10 ms after
+RST falls), powerup_settle and powerup_tone (at most 11 ms after the ramp), and the same
+rows with mismatch. The tone's time is the phase's end plus a cycle: the cycle in which the
+phase ends reads the tone 1 to 3% off, since BPO's average steps there by up to fL/f of
+the tone (design notes). With the reset released on a rising zero crossing of the heating,
+BPO's first whole cycle lies 0.24 to 2.2 mV from rest (row change_step). While RST is held
+V(VCM) moves 0.06 to 0.30 mV through the bench's 10 kOhm, since the OTA's first stage is
+held on its mirror's diode. The phase's rest lies 0.4 to 2.3 mV above the end of a 150 ms
+record (`make rest-check`, `runs/rest_check.txt`), the N stacks' share of the tone's
+rectified offset.
 
-`pd_current`: in power-down the supply draws 0.11 nA at tt beyond the reference's
-1 uA, and at most 2.06 nA (ff_hot).
+![sensor change, wake-up and power-up](plots/modes_tt.png)
 
-Off, the reset switches on VN and VP leak at most 0.0016 (tt) of a pseudo-resistor
-stack's current g Vt, and the one switch on the pseudo-resistor bias (the vg park) at
-most 0.071 pA at ff_hot (`rst_leak`, chott_bpf alone).
+`pd_current`: in power-down the supply draws at most 2.38 nA (ff_hot) beyond the
+reference's 1 uA.
+
+Off, the reset switches on VN and VP and the settle stacks leak at most 0.0015 (tt) of a
+pseudo-resistor stack's current g Vt, and the switches on the pseudo-resistor bias (the vg
+park and PL's pull-down) at most 0.43 pA at ff_hot (`rst_leak`, chott_bpf alone).
+
+## Power-up and wake-up
+
+`chott_hold` times the power-up from the bias chain with three timers, each a MIM
+capacitor charged by 0.1 nA from the mirror's reference. While PORD is low, PARK holds vg
+and the settle biases at VCM and the band-pass reset, whatever RST and PD do; PD clears
+it. PORD rises 0.54 to 0.69 ms after a 10 us ramp and 0.86 to 0.93 ms after PD falls; the
+reset is then held 1.45 to 1.76 ms longer (row hold_gap, at least 1 ms; 1.49 to 1.76 ms
+over 10 mismatch samples at tt), in which vg settles from VCM, and the settle phase
+follows (`hold`). With a 1 ms ramp PARK falls up to 0.39 ms before the ramp ends (ff_hot).
+The block draws 3.1 nA idle and 0.04 nA in power-down.
+
+`settle` starts every node at 0 V and ramps the supply in 10 us and in 1 ms with RST and
+PD low, with RST held for 5 ms and with PD held for 3 ms; it also steps sensor 0's tile by
+2 K with no reset. Rest is the deck's own operating point with every tone off, and each
+record must end with its last 10 ms within 2 mV of rest and VN - VP within 10 mV. BPO is
+within 20 mV of rest at most 17.2 ms after any of them (the 2 K step at ff_hot; the ramps
+at most 5.7 ms), and vg is at most 1.14 mV from its rest 10 us before the internal reset
+ends (rows settle and powerup_vg).
 
 ## Crosstalk between sensors
 
@@ -313,43 +356,33 @@ OUT at most 0.00017% of sensor i's own 0.5 K tone, over every pair and corner
 (`crosstalk`). The mux's switches are nfets at L = 4 um. With SEL = 0 the pull-up on the
 REFO bus carries 0.67 nA at most through the selected Kelvin line.
 
-## Settling after power-up
-
-BPO is settled when it stays within 20 mV of its value at the end of a 1.5 s transient
-(`settle`, code 63, SEL high). After the supply ramps from 0 V to 1.8 V in 10 us with every
-node starting at 0 V, and after a 2 K step (2.68 mV in series with SENS_S as sudden tile
-heating would give), the longer of the two is at most 0.85 s over the three corners
-(row settle, below): after the 2 K step 5.2, 13.3 and 17.1 ms at tt, ss_cold and ff_hot;
-after the ramp 13 us at tt and ss_cold, and 0.85 s at ff_hot (release 1: 18 ms at
-ff_hot). The ramp runs with RST and PD low: at ff_hot it leaves VP some 70 mV below VCM,
-and only its pseudo-resistor stack brings it back (design notes, "Power-up without RST at
-ff_hot"). Hold RST or PD through power-up. A supply ramp with RST held is not simulated;
-the wake-up rows start from a settled power-down and take 0 ms at every corner.
-
 ## Power
 
 With four sensors biased, the supply draws 6.46 uA on average over 1 to 3 ms of a
-transient at code 32 with SEL high, which is 11.62 uW at 1.8 V (`power`). This includes
+transient at code 32 with SEL high, which is 11.63 uW at 1.8 V (`power`). This includes
 the 1 uA reference, which flows from VDD through the mirror's diode. The specification
 allows 30 uW; the plan's budget is 15 uW.
 
 ## Switch drivers
 
-`rtl/chott_ctrl.sv` drives the array's switches, the buffer's select, the mux, the reset
-and the power-down from the static pins: S5..S0 = D5..D0, SB5..SB0 = not D5..D0,
-SELI = SEL, SELB = not SEL, M3..M0 one-hot on SS1 SS0, PUB = SEL or PD (pull-up on while
-low), RSTB = not (RST or PD), PDI = PD and PDB = not PD. The logic bench
-(`benches/chott_ctrl_tb.sv` under Icarus, on the RTL and on the flow's gate netlist with
-the kit's Verilog models) checks all 2048 input vectors against its own reference, a
-power-up check at time 0, and each pin left floating or unknown: 45584 on the RTL and 45584 on the gate netlist checks,
-failures = 0 (`signoff sim signoff/chott.toml logic`). The stock OpenROAD flow
-(sky130hd, `rtl/config.mk`, `python3 -m chott.flow_bench`) places and routes it on a
-50 x 50 um die with a 10 ns virtual clock on the pin-to-switch paths (2 ns of input and
-output delay), the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners
-and a 5% derate: worst setup slack 4.936 ns (slow), worst hold slack 4.156 ns (fast),
-0 violations after detailed routing (`flow`). Its netlist, 47 cells (33 buf_2,
-8 inv_1, 2 nor2_1, and one each of and2_2, and2b_2, nor2b_1 and or2_1), is
-`cells/chott_ctrl.spice` (`make ctrl`).
+`rtl/chott_ctrl.sv` drives the array's switches, the buffer's select, the mux, the reset,
+the settle phase and the power-down from the static pins and the power-on hold's timers:
+S5..S0 = D5..D0, SB5..SB0 = not D5..D0, SELI = SEL, SELB = not SEL, M3..M0 one-hot on
+SS1 SS0, PUB = SEL or PD (pull-up on while low), PARK = PD or not PORD (vg and the settle
+biases parked), RSTI = RST or PARK or not HOLDD (the internal reset), RSTB = not RSTI,
+STL = RSTI or not STLD (the settle phase), PDI = PD and PDB = not PD. PORD, HOLDD and
+STLD are the outputs of `chott_hold`'s three timers (Power-up and wake-up, below). The
+logic bench (`benches/chott_ctrl_tb.sv` under Icarus, on the RTL and on the flow's gate
+netlist with the kit's Verilog models) checks all 16384 vectors of its 14 inputs against
+its own reference, a power-up check at time 0, and each input left floating or unknown:
+410350 checks on the RTL and as many on the gate netlist, failures = 0 (`signoff sim
+signoff/chott.toml logic`). The stock OpenROAD flow (sky130hd, `rtl/config.mk`,
+`python3 -m chott.flow_bench`) places and routes it on a 50 x 50 um die with a 10 ns
+virtual clock on the pin-to-switch paths (2 ns of input and output delay), the slow (ss,
+100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a 5% derate: worst setup
+slack 4.71 ns (slow), worst hold slack 4.156 ns (fast), 0 violations after detailed
+routing (`flow`). Its netlist, 56 cells (39 buf_2, 9 inv_1, 3 nand2_1, 2 nor2b_1, and one
+each of nor2_1, and4bb_1 and and2_1), is `cells/chott_ctrl.spice` (`make ctrl`).
 
 ## Verilog-A model
 
@@ -407,8 +440,10 @@ The figures are the sigma of the amplitude error; the mean error is +0.014 to +0
 ## Mismatch
 
 The transistor trim and tone over 20 mismatch samples at each corner, four sensors each,
-give 79.48 to 80.68 mV/K, the worst +0.85% at ss_cold sample 8 (row sens_trimmed,
-`signoff run signoff/chott.toml` at commit 17684e9).
+give 79.53 to 80.56 mV/K, the worst +0.70% at ss_cold sample 19 (row sens_trimmed,
+`signoff run signoff/chott.toml` at commit 559b1b9). The draws differ from release 2's, whose
+worst was +0.85% at ss_cold sample 8: the settle path and the power-on hold add devices,
+and each device takes its own draw.
 
 The model over 200 mismatch draws at tt (`make model-mc MC_JOBS=6`: the block runs of
 each draw, the model built from them, the trim and tone of its four sensors, the worst
@@ -460,37 +495,44 @@ the plan, its reviews and release 2.
 | nonlin | at most 1% of span (stretch 0.5%) | 0.0233% | ff_hot | extracted | `st` |
 | sens_tt | 80 mV/K within 1.5% | 80.136 mV/K | tt | extracted | `trim` |
 | sens_corners | 80 mV/K within 1.5% | 79.980 to 80.213 mV/K | every corner | extracted | `trim` |
-| sens_trimmed | 80 mV/K within 1.5% | 79.48 to 80.68 mV/K (worst +0.85%) | ss_cold sample 8; 20 samples at each corner | extracted | `trim` |
+| sens_trimmed | 80 mV/K within 1.5% | 79.53 to 80.56 mV/K (worst +0.70%) | ss_cold sample 19; 20 samples at each corner | extracted | `trim` |
 | noise | at most 50 mK (stretch 25 mK) | 14.03 mK | ff_hot | extracted | `noise` |
-| pm_ota | at least 55 deg | 90.7 deg | ff_hot | extracted | `pm_ota` |
+| pm_ota, in and after the settle phase | at least 55 deg | 90.7 deg | ff_hot | extracted | `pm_ota` |
 | pm_buf | at least 55 deg | 66.8 deg | ff_hot | extracted | `pm_buf` |
-| power, four sensors biased | at most 30 uW (plan 15 uW) | 11.62 uW | tt | extracted | `power` |
+| power, four sensors biased | at most 30 uW (plan 15 uW) | 11.63 uW | tt | extracted | `power` |
 | gain_low | at most 40 | 39.928 | ss_cold | extracted | `gain` |
-| gain_high | at least 80 | 80.142 | ff_hot | extracted | `gain` |
+| gain_high | at least 80 | 80.138 | ff_hot | extracted | `gain` |
 | gain_step | at most 1.6% | 1.5911% | ff_hot | extracted | `gain` |
 | sense_pole | at least 10 kHz | 13.32 kHz | ss_cold | extracted | `gain` |
-| f_low | at most 20 Hz | 13.71 Hz | ff_hot | extracted | `gain` |
-| f_low_rise, over release 1's 3.56, 6.49, 13.84 Hz | at most 10% | +0.04% | ss_cold (tt -0.10%, ff_hot -0.93%) | extracted | `gain` |
-| model_agree | at most 2% (goal 0.5%) | 0.047% | ss_cold | model against extracted | `model` |
-| model_sens | 78.8 to 81.2 mV/K | 79.946 to 80.178 mV/K | every corner | model | `model` |
-| change_settle: BPO within 20 mV of rest after RST falls | at most 10 ms | 0 ms | every corner | extracted | `change` |
-| change_tone: tone within 1% after RST falls | at most 10 ms | 0 ms | every corner | extracted | `change` |
-| change_step: step at RST's release | at most 20 mV | 15.96 mV | ss_cold | extracted | `change` |
-| wakeup_tone | at most 10 ms | 0 ms | every corner | extracted | `wakeup` |
-| wakeup_settle | at most 10 ms | 0 ms | every corner | extracted | `wakeup` |
-| pd_current, beyond the reference | at most 100 nA | 2.06 nA | ff_hot | extracted | `pd_current` |
+| f_low | at most 20 Hz | 13.67 Hz | ff_hot | extracted | `gain` |
+| f_low_rise, over release 1's 3.56, 6.49, 13.84 Hz | at most 10% | +0.004% | ss_cold (tt and ff_hot lower, down to -1.26%) | extracted | `gain` |
+| model_agree | at most 2% (goal 0.5%) | 0.050% | ss_cold | model against extracted | `model` |
+| model_sens | 78.8 to 81.2 mV/K | 79.940 to 80.176 mV/K | every corner | model | `model` |
+| change_settle, change_tone: BPO within 20 mV of rest, tone within 1%, after RST falls | at most 10 ms | 0 ms, 6 ms | tt | extracted | `modes` |
+| change_step: first cycle after a release on a zero crossing | at most 20 mV | 2.18 mV | ss_cold | extracted | `modes` |
+| wakeup_settle, wakeup_tone, after RST falls | at most 10 ms | 2 ms (tt), 8 ms (ss_cold) | | extracted | `modes` |
+| powerup_settle, powerup_tone, after the ramp | at most 11 ms | 3 ms (tt), 9 ms (ss_cold) | | extracted | `modes` |
+| the six rows above with mismatch | 10, 10, 10, 10, 11, 11 ms | 1, 7, 3, 9, 4, 10 ms | 10 samples at tt and at ss_cold | extracted | `modes` |
+| pd_current, beyond the reference | at most 100 nA | 2.38 nA | ff_hot | extracted | `pd_current` |
 | crosstalk, unselected sensor's 0.5 K tone | at most 0.1% | 0.00017% | ff_hot | extracted | `crosstalk` |
 | line_coupling (stretch 12.5 mK/fF) | printed | 8.35, 10.16, 12.72 mK/fF (stretch missed at ff_hot) | ss_cold, tt, ff_hot | extracted | `crosstalk` |
 | pullup on the SENS_REF bus, SEL = 0 | at most 1 nA | 0.67 nA | ff_hot | extracted | `crosstalk` |
-| reset_leak, over a stack's g Vt | at most 0.1 | 0.0016 | tt | schematic chott_bpf | `rst_leak` |
-| bias_switch_leak, vg, PL and yr | at most 1 pA | 0.071 pA | ff_hot | schematic chott_bpf | `rst_leak` |
-| logic_bench | 0 failures | 0 of 45584 checks, RTL and gate netlist each | one run | Icarus | `logic` |
-| flow_setup, flow_hold | at least 0 ns | 4.936 ns, 4.156 ns | slow, fast | routed by the stock flow | `flow` |
+| reset_leak, over a stack's g Vt | at most 0.1 | 0.0015 | tt | schematic chott_bpf | `rst_leak` |
+| bias_switch_leak, vg, PL and yr | at most 1 pA | 0.43 pA | ff_hot | schematic chott_bpf | `rst_leak` |
+| phase_fl, low corner in the settle phase | 100 to 400 Hz | 182 to 313 Hz | ss_cold, ff_hot | extracted | `phase` |
+| phase_headroom, bias devices in the phase | at least 50 mV | 78.4 mV | ss_cold | schematic chott_bpf | `phase` |
+| phase_vg_move, vg against VCM across the phase's end | at most 1 mV | 0.80 mV | ff_hot | extracted | `phase` |
+| phase_gate_off, settle gates 0.5 ms after the phase | at most 100 mV | 0.041 mV | ff_hot | extracted | `phase` |
+| f_low_after_phase | at most 20 Hz | 13.67 Hz | ff_hot | extracted | `phase` |
+| hold_gap, park's release to the reset's end | at least 1 ms | 1.455 ms (1.490 ms over 10 samples at tt) | ff_hot | schematic chott_hold | `hold` |
+| logic_bench | 0 failures | 0 of 410350 checks, RTL and gate netlist each | one run | Icarus | `logic` |
+| flow_setup, flow_hold | at least 0 ns | 4.71 ns, 4.156 ns | slow, fast | routed by the stock flow | `flow` |
 | flow_route | 0 violations | 0 | one run | routed by the stock flow | `flow` |
-| headroom | at least 50 mV | 61.2 mV | ff_hot | extracted | `headroom` |
-| settle | at most 1 s | 0.85 s (supply ramp, RST low) | ff_hot | extracted | `settle` |
+| headroom | at least 50 mV | 61.1 mV | ff_hot | extracted | `headroom` |
+| settle, supply ramps with any RST and PD, 2 K step | at most 1 s | 17.2 ms (2 K step; ramps 5.7 ms) | ff_hot | extracted | `settle` |
+| powerup_vg, vg where the internal reset ends | at most 2 mV | 1.14 mV | tt | extracted | `settle` |
 | bounce | at most 7.5 mK | 1.31 mK | ff_hot | extracted | `bounce` |
-| gain_sigma | sigma/mean at most 0.15% | 0.104% | tt, 20 samples | extracted | `gain_spread` |
+| gain_sigma | sigma/mean at most 0.15% | 0.124% | tt, 20 samples | extracted | `gain_spread` |
 | band | at most 1.5% | 0.36% | ff_hot | extracted | `band` |
 | sense_pole_cross | at least 10 kHz | 11.07 kHz | ff, 1.98 V, 70 C, res and cap high | extracted | `signoff run signoff/crossings.toml` |
 | gain_low_cross, gain_high_cross, step_cross | 40, 80, 1.6% | 39.920, 80.136, 1.5913% | six crossings | extracted | `signoff run signoff/crossings.toml` |

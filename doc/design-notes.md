@@ -769,7 +769,7 @@ corner). The P path is three lvt units W=1 L=1 in series from VN to BPO and its 
 VP to VCM, each in a well on VCM, on a gate node vs that a copy of the replica loop sets:
 its replica is 17 units of the stacks' own shape, so a stack's conductance is the loop's
 0.1 nA over (17 x 3) Vt with no shape factor between them. The N path, twelve lvt nfet
-units W=0.42 L=1 on vsn from a mirrored copy loop, has about 7% of the P path's
+units W=0.42 L=1 on vsn from a mirrored copy loop, has about 5% of the P path's
 conductance. Both copy loops run from their own 0.1 nA PMOS diode (pc), so vg and its
 loop never see the phase. To end the phase vs goes to VDD on a 20 nA mirror unit and vsn
 to VSS on a 1 nA nd unit. The OTA's first stage is held on its mirror's diode while BPO is
