@@ -221,17 +221,18 @@ their own runs (``signoff/chott_sense.toml``, ``chott_mirror.toml``,
    * - R16 RST stores the OTA's offset at BPO, times 81 at code 63: 3 sigma is 320 mV,
        decaying with fL (11 to 43 ms)
      - major
-     - A settle phase after every internal reset, timed on chip (chott_hold, about 6 ms
+     - A settle phase after every internal reset, timed on chip (chott_hold, 4.8 to 5.7 ms
        after the reset ends): P stacks of three lvt W=1 L=1 units from VN to BPO and VP to
        VCM, each in a well on VCM, on a gate node vs biased by a copy of the replica loop
-       whose replica is 14 units of the stacks' own shape, fL PHASEFL Hz; beside them N
+       whose replica is 14 units of the stacks' own shape, fL 182 to 313 Hz; beside them N
        stacks at about 5% of their conductance on vsn from a mirrored copy loop, so a step
        down does not slew at fL x Vt; the OTA's first stage is held on its diode during
        reset, so BPO leaves the reset from its small-signal state and an offset step no
        longer rails it (design notes "Settle phase")
      - chott rows change_settle_mismatch, change_tone_mismatch, wakeup_settle_mismatch,
        wakeup_tone_mismatch, powerup_settle_mismatch, powerup_tone_mismatch (10 samples at
-       tt and at ss_cold), phase_fl; crossings row phase_fl_cross
+       tt and at ss_cold: BPO within 20 mV 4 ms or less after RST falls or the ramp, the
+       tone within 1% 10 ms or less), phase_fl; crossings row phase_fl_cross
    * - R17 no release instant can be asked of the tester: RST stores the tone's value at
        release, up to 54 mV at BPO
      - major

@@ -114,8 +114,9 @@ the plan, its reviews and releases 2 and 3.
 | gain_sigma | sigma/mean at most 0.15% | 0.124% | tt, 20 samples | extracted | `gain_spread` |
 | band | at most 1.5% | 0.36% | ff_hot | extracted | `band` |
 | sense_pole_cross | at least 10 kHz | 11.07 kHz | ff, 1.98 V, 70 C, res and cap high | extracted | `signoff run signoff/crossings.toml` |
-| gain_low_cross, gain_high_cross, step_cross | 40, 80, 1.6% | 39.920, 80.136, 1.5913% | six crossings | extracted | `signoff run signoff/crossings.toml` |
-| line_coupling_cross (stretch 12.5 mK/fF) | printed | 8.34 to 12.72 mK/fF (stretch missed at ff, 1.98 V, 70 C, res and cap high) | six crossings | extracted | `signoff run signoff/crossings.toml` |
+| gain_low_cross, gain_high_cross, step_cross | 40, 80, 1.6% | 39.919, 80.125, 1.5911% | seven crossings | extracted | `signoff run signoff/crossings.toml` |
+| phase_fl_cross, low corner in the settle phase | 100 to 400 Hz | 184.7 to 319.6 Hz | seven crossings (highest ff, 1.62 V, 70 C, res and cap low) | extracted | `signoff run signoff/crossings.toml` |
+| line_coupling_cross (stretch 12.5 mK/fF) | printed | 8.34 to 12.72 mK/fF (stretch missed at ff, 1.98 V, 70 C, res and cap high) | seven crossings | extracted | `signoff run signoff/crossings.toml` |
 | sensor alone, \|ST\| at 20 nA | 1.2 to 1.4 mV/K | 1.3467 to 1.3481 mV/K | every corner | extracted | `signoff run signoff/chott_sense.toml` |
 | mirror alone, drift of each 1:50 ratio | at most 15 ppm/K | 0.016 to 0.030 ppm/K | every corner | extracted | `signoff run signoff/chott_mirror.toml` |
 | mirror alone, spread of the four outputs | at most 0.5% | under 1e-9% | every corner | extracted | `signoff run signoff/chott_mirror.toml` |
@@ -146,15 +147,13 @@ make demo    # trim, 0.5 K tone and lock-in at tt; writes build/plots/tone_tt.pn
 make test    # pytest, the layouts, signoff/pending, signoff run on each configuration (CI)
 ```
 
-`.ci/run` on a clean clone with an empty HOME on this machine's 8 cores took 19 min 13 s
-at commit 17684e9: `signoff run signoff/chott.toml` 978 s (its spec check 609 s, its
-faults 369 s), `signoff/crossings.toml` 133 s, `signoff/chott_array.toml` 18 s,
-`signoff/chott_mirror.toml` 4 s, `signoff/chott_sense.toml` 5 s, and the virtual
-environment, pytest and the layouts the rest. At commit 1fe684e (runs and plots
-redrawn, the same circuits and benches) it took 18 min 27 s: chott 960 s (spec 600 s,
-faults 359 s), crossings 109 s, chott_array 16 s, chott_mirror 4 s, chott_sense 3 s, with
-every row's figure equal to the run at 17684e9. The last line of each `signoff run` is its
-verdict; only SIGNOFF PASS is signed off.
+`.ci/run` on a clean clone with an empty HOME on this machine's 8 cores took 56 min 45 s
+at commit 559b1b9: `signoff run signoff/chott.toml` 2941 s (its spec check 1800 s, its
+faults 1140 s), `signoff/crossings.toml` 421 s, `signoff/chott_array.toml` 19 s,
+`signoff/chott_mirror.toml` 5 s, `signoff/chott_sense.toml` 4 s, and the virtual
+environment, pytest and the layouts the rest. Release 2 took 19 min 13 s; the plan's 30
+minutes are missed (`signoff/pending`, design notes "CI time with the settle path"). The
+last line of each `signoff run` is its verdict; only SIGNOFF PASS is signed off.
 
 Other targets: `make layout` (writes `build/gds/` for the three drawn cells), `make gmid`
 (gm/ID tables from kit sweeps), `make array` (types out the capacitor array's schematic;

@@ -535,8 +535,9 @@ the plan, its reviews and release 2.
 | gain_sigma | sigma/mean at most 0.15% | 0.124% | tt, 20 samples | extracted | `gain_spread` |
 | band | at most 1.5% | 0.36% | ff_hot | extracted | `band` |
 | sense_pole_cross | at least 10 kHz | 11.07 kHz | ff, 1.98 V, 70 C, res and cap high | extracted | `signoff run signoff/crossings.toml` |
-| gain_low_cross, gain_high_cross, step_cross | 40, 80, 1.6% | 39.920, 80.136, 1.5913% | six crossings | extracted | `signoff run signoff/crossings.toml` |
-| line_coupling_cross (stretch 12.5 mK/fF) | printed | 8.34 to 12.72 mK/fF (stretch missed at ff, 1.98 V, 70 C, res and cap high) | six crossings | extracted | `signoff run signoff/crossings.toml` |
+| gain_low_cross, gain_high_cross, step_cross | 40, 80, 1.6% | 39.919, 80.125, 1.5911% | seven crossings | extracted | `signoff run signoff/crossings.toml` |
+| phase_fl_cross, low corner in the settle phase | 100 to 400 Hz | 184.7 to 319.6 Hz | seven crossings (highest ff, 1.62 V, 70 C, res and cap low) | extracted | `signoff run signoff/crossings.toml` |
+| line_coupling_cross (stretch 12.5 mK/fF) | printed | 8.34 to 12.72 mK/fF (stretch missed at ff, 1.98 V, 70 C, res and cap high) | seven crossings | extracted | `signoff run signoff/crossings.toml` |
 | sensor alone, \|ST\| at 20 nA | 1.2 to 1.4 mV/K | 1.3467 to 1.3481 mV/K | every corner | extracted | `signoff run signoff/chott_sense.toml` |
 | mirror alone, drift of each 1:50 ratio | at most 15 ppm/K | 0.016 to 0.030 ppm/K | every corner | extracted | `signoff run signoff/chott_mirror.toml` |
 | mirror alone, spread of the four outputs | at most 0.5% | under 1e-9% | every corner | extracted | `signoff run signoff/chott_mirror.toml` |

@@ -764,18 +764,23 @@ still rises, is at rest when RSTI falls is for the power-up bench of the band-pa
 ## Settle phase (R16, R17, R21)
 After every internal reset the band-pass runs a settle phase of about 5 ms, timed by
 chott_hold's timer S, in which a second path in parallel with each pseudo-resistor stack
-raises the low corner to 151 to 258 Hz (`signoff sim signoff/chott.toml phase`, every
-corner). The P path is three lvt units W=1 L=1 in series from VN to BPO and its twin from
+raises the low corner to 182 to 313 Hz (`signoff sim signoff/chott.toml phase`, every
+corner; 185 to 320 Hz at the seven crossings). The P path is three lvt units W=1 L=1 in series from VN to BPO and its twin from
 VP to VCM, each in a well on VCM, on a gate node vs that a copy of the replica loop sets:
-its replica is 17 units of the stacks' own shape, so a stack's conductance is the loop's
-0.1 nA over (17 x 3) Vt with no shape factor between them. The N path, twelve lvt nfet
+its replica is 14 units of the stacks' own shape, so a stack's conductance is the loop's
+0.1 nA over (14 x 3) Vt with no shape factor between them. The N path, twelve lvt nfet
 units W=0.42 L=1 on vsn from a mirrored copy loop, has about 5% of the P path's
 conductance. Both copy loops run from their own 0.1 nA PMOS diode (pc), so vg and its
 loop never see the phase. To end the phase vs goes to VDD on a 20 nA mirror unit and vsn
 to VSS on a 1 nA nd unit. The OTA's first stage is held on its mirror's diode while BPO is
-pinned. Over the phase's end vg moves 0.59 to 0.78 mV against VCM, the bias devices keep
+pinned. Over the phase's end vg moves 0.61 to 0.80 mV against VCM, the bias devices keep
 78 to 96 mV over Vdsat, and 0.5 ms after it the gates sit within 0.05 mV of their rails
-(same runs). pm_ota in the phase is within 2 deg of the normal loop's.
+(same runs, in the clean-clone CI at commit 559b1b9). pm_ota in the phase is within 2 deg
+of the normal loop's. The phase lasts 4.8 to 5.7 ms (`hold`); at 4.5 ms a sample's step
+was still moving when it ended, and at 6 ms the tone after a power-up at ss_cold took up
+to 11 ms of the 11 allowed. With the P copy replica at 17 units the phase's fL was 151 to
+258 Hz, and a 1.5-sigma sample's 44 mV step down had not settled when a 4.7 ms phase
+ended; at 14 units the P path is 21% stronger.
 
 ## A P settle stack alone slewed a step down at fL x Vt
 Cause: a PMOS pseudo-resistor on a fixed gate and well conducts exponentially while BPO
@@ -848,3 +853,24 @@ share that the settle path was carrying, up to fL/f of the tone's 40 mV at BPO, 
 average steps by up to 8 mV, then decays on the low corner. The cycle in which it happens
 reads the tone 1 to 3% off, so the tone's settling time is the phase's end plus a cycle
 at most. A phase that fades over several ms would take the step away; it was not built.
+
+## CI time with the settle path (open)
+Cause: the first clean-clone CI with the settle path and the power-on hold ran 66 min and
+failed. Its spec check took 2600 s: the hold bench ran 2 us steps and 20 samples, some
+4 min each at ss_cold; the trim sessions took 77 s each against 52 s in release 2, and the
+model bench 390 s a corner, where its 64-code AC took 236 s. Every operating point of the
+channel now fails ngspice's dynamic gmin stepping and finishes in true gmin stepping: 17
+of 17 in a trim session, 93 of 96 in the model bench. In a trim session at tt the settle
+stacks alone cost 16 s of 79 s (62 s with them taken out, 71 s with each P stack one
+device); nodesets on their inner nodes changed nothing, and gminsteps = 10 ran over 10 min.
+Fix, in part: the hold bench steps 10 us and its mismatch row runs at tt only; pm_ota runs
+the loop in the phase on sensor 0 alone, since the phase moves the loop only below a few
+kHz. The next clean-clone CI took 56 min 45 s (chott 2941 s, spec 1800 s, faults 1140 s,
+of which the model fault's three corners, one after another, took 19 min; crossings
+421 s). Listed in `signoff/pending`.
+
+## rst_leak's operating point at ss_cold, again
+Cause: with the N replica at 81 units the clean-clone CI's rst_leak fell back to a
+transient operating point at ss_cold at reltol 1e-4 and read a leak ratio of 3.6e8.
+Fix: ngspice's default reltol with abstol 1e-16, and the off settle stacks' inner nodes
+set at VCM; 1.5e-3 at tt, 1.1e-3 at ss_cold, 7.5e-5 at ff_hot, no fallback (`rst_leak`).
