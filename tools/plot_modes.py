@@ -12,12 +12,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from chott import runlog  # noqa: E402
 
 EVENTS = {
+    # title, x label, start of the reset on that axis (ms)
     "change": ("sensor 0, code 0, SEL 0 to sensor 3 at its code, SEL 1; RST 1 ms",
-               "time after RST falls (ms)"),
+               "time after RST falls (ms)", -1.0),
     "wakeup": ("wake-up from power-down; RST 1 ms, then the power-on hold",
-               "time after RST falls (ms)"),
+               "time after RST falls (ms)", -1.0),
     "powerup": ("power-up, supply 0 to VDD in 10 us, RST and PD low",
-                "time after the supply ramp (ms)"),
+                "time after the supply ramp (ms)", 0.0),
 }
 SHOWN_MS = 14.0
 
@@ -45,13 +46,13 @@ def load(run, event):
 
 def main(run, png):
     fig, axes = plt.subplots(len(EVENTS), 1, figsize=(6, 7.2))
-    for axis, (event, (title, xlabel)) in zip(axes, EVENTS.items()):
+    for axis, (event, (title, xlabel, reset_start)) in zip(axes, EVENTS.items()):
         waveform, settling, figures = load(run, event)
         time_ms = waveform[:, 0]
         shown = time_ms <= SHOWN_MS
         release = figures[f"{event}_release_ms"]
         phase_end = release + figures[f"{event}_phase_ms"]
-        axis.axvspan(min(time_ms[0], 0), release, color="0.88", label="reset")
+        axis.axvspan(reset_start, release, color="0.88", label="reset")
         axis.axvspan(release, phase_end, color="0.95", label="settle phase")
         axis.plot(time_ms[shown], waveform[shown, 2], linewidth=0.6, label="OUT (buffers BPO)")
         cycles = settling[:, 0] <= SHOWN_MS

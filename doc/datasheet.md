@@ -124,8 +124,9 @@ Tone, at the test temperature:
    2nd and 3rd harmonics). 4 cycles after 1 ms is what the trim bench uses without
    noise; with the macro's noise, 0.1 s gives about 0.2% sigma (below).
 
-Wake-up: PD falls, with RST held 1 ms or not; wait 11 ms after PD falls (10 ms after a
-1 ms RST), then lock in. Power-up: wait 11 ms after the supply is up.
+Wake-up: PD falls; wait 11 ms after PD falls, then lock in. The rows hold RST for 1 ms with
+PD's fall; the power-on hold keeps the reset inside for 2.4 to 2.6 ms after PD falls
+whatever RST does (`hold`, `settle`). Power-up: wait 11 ms after the supply is up.
 
 ## Wait after toggling starts
 
@@ -155,11 +156,11 @@ the low corner is lowest (3.7 Hz). With the tone on, BPO rests 12.7, 13.7 and 11
 ff_hot), and V(VN) - V(VP) is within 1.4 uV of zero at the end of both records, so the
 OTA stays in its linear range.
 
-The run is `make onset` (`runs/onset.txt`, at commit d043ba6), one run a corner without
-mismatch, 170 to 185 CPU-s each. The sensor, the mirror and the array are extracted, and
-the mux, the band-pass and the buffer are simulated from their schematics. The band-pass is release 2's. Release 3's
-settle phase would not change these figures, since it acts only after RST and this
-sequence has none. An RST pulse after toggling starts is not simulated.
+The run is `make onset` (`runs/onset.txt`, at commit e764cb2), one run a corner without
+mismatch, 254 to 329 CPU-s each. The sensor, the mirror and the array are extracted, and
+the mux, the band-pass, the buffer and the power-on hold are simulated from their
+schematics. The settle path stays off throughout, since this sequence has no reset. An
+RST pulse after toggling starts is not simulated.
 
 ## Line rule
 
@@ -317,9 +318,10 @@ phase ends reads the tone 1 to 3% off, since BPO's average steps there by up to 
 the tone (design notes). With the reset released on a rising zero crossing of the heating,
 BPO's first whole cycle lies 0.24 to 2.2 mV from rest (row change_step). While RST is held
 V(VCM) moves 0.06 to 0.30 mV through the bench's 10 kOhm, since the OTA's first stage is
-held on its mirror's diode. The phase's rest lies 0.4 to 2.3 mV above the end of a 150 ms
-record (`make rest-check`, `runs/rest_check.txt`), the N stacks' share of the tone's
-rectified offset.
+held on its mirror's diode. The phase's rest lies 1.45, 2.25 and 0.27 mV (tt, ss_cold,
+ff_hot) above the end of a 150 ms record (`make rest-check`, `runs/rest_check.txt`), the N
+stacks' share of the tone's rectified offset; at ss_cold that is over the 2 mV aimed at
+(`signoff/pending`).
 
 ![sensor change, wake-up and power-up](plots/modes_tt.png)
 
@@ -411,12 +413,14 @@ lock-in, and judges the worst sensor.
 
 | corner | transistors, code | model, code | agree (worst sensor) | G0 / G63, model | fL / fH, model | sense pole, model / transistors | noise 0.5-2 kHz, model / transistors |
 |---|---|---|---|---|---|---|---|
-| tt | 80.135 to 80.136 mV/K, 31 | 80.113 to 80.115 mV/K, 31 | 0.028% (sensor 1) | 39.92 / 80.19 | 6.49 Hz / 50.3 kHz | 14.48 / 14.58 kHz | 12.14 / 12.26 mK |
-| ss_cold | 80.213 mV/K, 31 | 80.175 to 80.178 mV/K, 31 | 0.047% (sensor 0) | 39.94 / 80.21 | 3.57 Hz / 47.3 kHz | 13.49 / 13.55 kHz | 11.03 / 11.15 mK |
-| ff_hot | 79.980 to 79.982 mV/K, 31 | 79.946 to 79.964 mV/K, 31 | 0.042% (sensor 3) | 39.90 / 80.14 | 13.73 Hz / 46.9 kHz | 14.86 / 15.15 kHz | 13.95 / 14.07 mK |
+| tt | 80.136 mV/K, 31 | 80.108 to 80.110 mV/K, 31 | 0.035% (sensor 1) | 39.92 / 80.18 | 6.49 Hz / 50.3 kHz | 14.48 / 14.58 kHz | 12.15 / 12.27 mK |
+| ss_cold | 80.213 mV/K, 31 | 80.173 to 80.176 mV/K, 31 | 0.050% (sensor 0) | 39.94 / 80.21 | 3.57 Hz / 47.3 kHz | 13.49 / 13.55 kHz | 11.03 / 11.16 mK |
+| ff_hot | 79.980 to 79.981 mV/K, 31 | 79.940 to 79.958 mV/K, 31 | 0.049% (sensor 3) | 39.90 / 80.13 | 13.68 Hz / 46.9 kHz | 14.86 / 15.15 kHz | 13.96 / 14.07 mK |
 
-(`signoff run signoff/chott.toml` at commit 17684e9, bench `model`; sensor, mirror and
-array extracted. Every sensor of the transistors and of the model trims to code 31.)
+(`signoff run signoff/chott.toml` at commit 559b1b9, bench `model`; sensor, mirror and
+array extracted. Every sensor of the transistors and of the model trims to code 31. The
+model has no settle phase: it takes its parameters after the phase, and no row of the
+model judges a reset.)
 
 ## Long lock-in records
 
@@ -475,11 +479,11 @@ has 54 units, the four outputs interleaved in the centre, each between two input
 ## Rows
 
 Every row of the specification and the project's own rows, from the whole run
-`signoff run signoff/chott.toml` at commit 17684e9 in a clean-clone CI run (corners tt,
+`signoff run signoff/chott.toml` at commit 559b1b9 in a clean-clone CI run (corners tt,
 ss_cold and ff_hot; "20 samples" rows draw mismatch at each of them), with the crossings
 and the drawn blocks from their own configurations. "extracted" means that the sensor, the
 mirror and the array are simulated from their extracted layouts, with the mux, the
-band-pass and the buffer as schematics and the drivers as the flow's netlist on extracted
+band-pass, the buffer and the power-on hold as schematics and the drivers as the flow's netlist on extracted
 kit cells; "model" rows compare the Verilog-A model built at the corner with those
 transistors. A row that depends on the sensor judges the worst of the four; the 64-code
 step is read with sensor 0 selected (Gain and band-pass, above).
@@ -487,7 +491,7 @@ step is read with sensor 0 selected (Gain and band-pass, above).
 The locked rows of the specification are st_min, nonlin, sens_tt, sens_corners,
 sens_trimmed, noise, pm_ota, pm_buf, power, gain_low, gain_high, gain_step, sense_pole,
 model_agree, logic_bench and the three flow rows; the others are the project's own, from
-the plan, its reviews and release 2.
+the plan, its reviews and releases 2 and 3.
 
 | row | limit | value | worst at | source | run |
 |---|---|---|---|---|---|

@@ -803,7 +803,9 @@ Fix: the N stack at about 5% of the P stack. At 4% a 1.5-sigma sample's 44 mV st
 ss_cold when its phase ended; at 7% the phase's rest sat 2.1 mV (tt) and 2.5 mV (ss_cold)
 above the 150 ms rest (`signoff sim signoff/chott.toml modes --corner tt,ss_cold --samples
 10`, `make rest-check`). `make rest-check` compares the two at each corner
-(`runs/rest_check.txt`).
+(`runs/rest_check.txt`): 1.45, 2.25 and 0.27 mV at tt, ss_cold and ff_hot, so ss_cold
+misses the 2 mV aimed at by 0.25 mV (listed in `signoff/pending`). The rows read BPO
+against the phase's rest, so the drift after the phase is inside their 20 mV band.
 
 ## The OTA's offset railed BPO at release
 Cause: with RST held the open-loop OTA sat at a rail, pushed there by its offset, and BPO
@@ -874,3 +876,15 @@ Cause: with the N replica at 81 units the clean-clone CI's rst_leak fell back to
 transient operating point at ss_cold at reltol 1e-4 and read a leak ratio of 3.6e8.
 Fix: ngspice's default reltol with abstol 1e-16, and the off settle stacks' inner nodes
 set at VCM; 1.5e-3 at tt, 1.1e-3 at ss_cold, 7.5e-5 at ff_hot, no fallback (`rst_leak`).
+
+## Crossings with the settle path
+The modes and settle benches ran once at the seven crossings of `signoff/crossings.toml`
+(`make crossings CROSSING_BENCHES="modes settle"`, `runs/crossings_modes.txt` and
+`runs/crossings_settle.txt`; no mismatch). Every case held: BPO within 20 mV of rest at
+most 3 ms after RST falls or the ramp, the tone within 1% at most 9 ms after (wake-up at
+ff, 1.98 V, 70 C, res and cap high, whose phase is the longest, 6.7 ms), the step at a
+zero-crossing release at most 2.9 mV; after the supply ramps and the 2 K step BPO is
+within 20 mV of rest at most 42 ms after (ss, 1.62 V, 0 C, res and cap low, the 2 K
+step), and vg is at most 1.70 mV off its rest where the internal reset ends (the same
+crossing). The phase's low corner, 184.7 to 319.6 Hz, is a row of the crossings
+configuration (phase_fl_cross).
