@@ -887,4 +887,9 @@ zero-crossing release at most 2.9 mV; after the supply ramps and the 2 K step BP
 within 20 mV of rest at most 42 ms after (ss, 1.62 V, 0 C, res and cap low, the 2 K
 step), and vg is at most 1.70 mV off its rest where the internal reset ends (the same
 crossing). The phase's low corner, 184.7 to 319.6 Hz, is a row of the crossings
-configuration (phase_fl_cross).
+configuration (phase_fl_cross). The other benches of `make crossings` ran there too with
+the settle path in (`runs/crossings_*.txt`): |ST| 1.3454 to 1.3470 mV/K, headroom 61.1 mV
+at least, pm_ota 90.1 deg and pm_buf 66.9 deg at least (in and after the phase), the hold
+gap 1.26 ms at least (ff, 1.62 V, 70 C, res and cap low) with the phase 4.2 to 6.6 ms long,
+pd_current 2.38 nA at most, the reset leak ratio 1.3e-3 and the bias switches 0.59 pA at
+most, crosstalk 0.00022% at most.
