@@ -35,14 +35,15 @@ BPO = -(C1(code)/C2) x (V(SENSE) - V(REFO)) at 1 kHz for the selected sensor, wi
 sensor `chott_sense` are `SENSE SENS_S`. The datasheet (`doc/datasheet.md`) gives the
 ports, the modes, the tester's sequence, the line rule and every figure with its run.
 
-**Tester's sequence.** Power up with any RST and PD. Trim: SEL = 0; for each sensor SS = i,
-read V(OUT) - V(REFO) at 0 C and 70 C; `chott/trim.py` returns a code per sensor and
-refuses, naming it, a sensor with an open or shorted line or an ST outside 1.0 to 2.0 mV/K.
-Tone: raise RST, set SS, that sensor's code on D5..D0 and SEL = 1, hold RST 1 ms and
-release it at any time, wait 10 ms after RST falls, then lock in on OUT over whole
-cycles. After PD falls, or after the supply is up, wait 11 ms. After the tester starts
-toggling a tile with no reset, wait 38 ms. REFO is read with a meter of at least
-10 GOhm.
+**Tester's sequence.** Power up with any RST and PD. Keep VDD, VCM and IREF free of ripple
+at the tone's frequency that is coherent with the tone: the channel reads it as tone.
+Trim: SEL = 0; for each sensor SS = i, read V(OUT) - V(REFO) at 0 C and 70 C;
+`chott/trim.py` returns a code per sensor and refuses, naming it, a sensor with an open or
+shorted line or an ST outside 1.0 to 2.0 mV/K. Tone: raise RST, set SS, that sensor's code
+on D5..D0 and SEL = 1, hold RST 1 ms and release it at any time, wait 10 ms after RST
+falls, then lock in on OUT over whole cycles. After PD falls, or after the supply is up,
+wait 11 ms. After the tester starts toggling a tile with no reset, wait 38 ms. REFO is
+read with a meter of at least 10 GOhm.
 
 **Line rule.** The sum of the coupling into a sensor and its line from every net that
 switches with the tone is at most 0.04 fF; the line is shielded on all sides by its

@@ -189,7 +189,9 @@ row's 0.5 mK (`signoff/pending`, line-coupling-stretch).
 The macro is specified from 1.62 to 1.98 V over 0 to 70 C. The benches supply IREF from
 a 1 uA source (100 MOhm, 1 pF), VCM from 0.5 V through 10 kOhm, the code, SEL, SS, RST and
 PD pins from 0 V or VDD through 1 kOhm, load OUT with 10 MOhm and 10 pF and REFO with
-10 GOhm and 10 pF. The sign-off corners are these.
+10 GOhm and 10 pF. VDD, VCM and IREF must carry no ripple at the tone's frequency that is
+coherent with the tone, because the channel reads it as tone (OUT follows VCM, and each
+sensor's voltage follows its bias current). The sign-off corners are these.
 
 | corner | process | VDD | temperature | resistors and capacitors |
 |---|---|---|---|---|
