@@ -152,9 +152,11 @@ make test    # pytest, the layouts, signoff/pending, signoff run on each configu
 at commit 559b1b9: `signoff run signoff/chott.toml` 2941 s (its spec check 1800 s, its
 faults 1140 s), `signoff/crossings.toml` 421 s, `signoff/chott_array.toml` 19 s,
 `signoff/chott_mirror.toml` 5 s, `signoff/chott_sense.toml` 4 s, and the virtual
-environment, pytest and the layouts the rest. Release 2 took 19 min 13 s; the plan's 30
-minutes are missed (`signoff/pending`, design notes "CI time with the settle path"). The
-last line of each `signoff run` is its verdict; only SIGNOFF PASS is signed off.
+environment, pytest and the layouts the rest. The same benches on another 8-core host took
+94 min 57 s at commit 54d99b2 (chott 4835 s, its spec check 3071 s, its faults 1763 s;
+crossings 802 s). Release 2 took 19 min 13 s; the plan's 30 minutes are missed
+(`signoff/pending`, design notes "CI time with the settle path"). The last line of each
+`signoff run` is its verdict; only SIGNOFF PASS is signed off.
 
 Other targets: `make layout` (writes `build/gds/` for the three drawn cells), `make gmid`
 (gm/ID tables from kit sweeps), `make array` (types out the capacitor array's schematic;
