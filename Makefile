@@ -31,13 +31,9 @@ pending:
 layout: $(VENV_PYTHON)
 	$(VENV_PYTHON) layout/chott_layout.py $(DRAWN)
 
+# chott first; the others start once it reaches its planted faults (tools/signoff_all.sh)
 signoff: layout
-	@set -e; for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		start=$$(date +%s); \
-		signoff run $$config; \
-		echo "signoff run $$config: $$(( $$(date +%s) - start )) s"; \
-	done
+	bash tools/signoff_all.sh signoff/chott.toml $(filter-out signoff/chott.toml,$(CONFIGS))
 
 # GENERATED FILES
 gmid:

@@ -30,9 +30,8 @@ AC_STOP_HZ = 10000.0
 AC_POINTS = 5          # a decade, 1 kHz on the grid
 NOISE_START_HZ = 100.0
 NOISE_STOP_HZ = 5000.0  # white plus 1/f about the tone, below the sense pole
-ALL_CODES = tuple(range(64))
-# code 0, each bit alone, code 63 and each bit cleared from it: seven unknowns from
-# fourteen codes, for the mismatch runs (an operating point a code)
+# code 0, each bit alone, code 63 and each bit cleared from it: the model's seven unknowns
+# (base and six bit weights) from fourteen codes, each an operating point of ~6 s
 BIT_CODES = (0, 1, 2, 4, 8, 16, 32, 31, 47, 55, 59, 61, 62, 63)
 BAND_LOW_HZ = 500.0
 BAND_HIGH_HZ = 2000.0
@@ -343,7 +342,7 @@ def agreement(sens_model, sens_transistor):
     return figures
 
 
-def main(model_only=False, codes=ALL_CODES):
+def main(model_only=False, codes=BIT_CODES):
     header = trim_bench.environment("SIGNOFF_HEADER")
     netlist = trim_bench.environment("SIGNOFF_NETLIST")
     run = Path(trim_bench.environment("SIGNOFF_DIR"))
@@ -377,12 +376,11 @@ def main(model_only=False, codes=ALL_CODES):
 
 if __name__ == "__main__":
     arguments = sys.argv[1:]
-    unknown = set(arguments) - {"--model-only", "--bit-codes"}
+    unknown = set(arguments) - {"--model-only"}
     if unknown:
         sys.exit(f"model bench: unknown argument(s) {' '.join(sorted(unknown))}")
     try:
-        main(model_only="--model-only" in arguments,
-             codes=BIT_CODES if "--bit-codes" in arguments else ALL_CODES)
+        main(model_only="--model-only" in arguments)
     except (SpiceError, trim.TrimError, lockin.LockinError, ModelParamError,
             ModelBenchError, TrimBenchError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)

@@ -408,7 +408,8 @@ SS0, RST and PD read 1 above VDD/2 and are static modes.
 
 The `model` bench builds the parameters at its corner and mismatch draw, in one ngspice
 session, from block runs of the transistors: a DC sweep of the four sensors on the mirror
-from 0 to 70 C (V0, ST, k of each), AC per code on sensor 0 (G, Cin, Cf), an AC sweep at
+from 0 to 70 C (V0, ST, k of each), AC on sensor 0 at 14 codes (code 0, each bit alone,
+63 and each bit cleared from it; G, Cin and Cf as a base and six bit weights), an AC sweep at
 code 63 (fL, fH, the buffer pole) and `.noise` (densities). It then runs the transistor
 trim and tone of every sensor and the model's, with the same procedure, table and
 lock-in, and judges the worst sensor.
