@@ -62,7 +62,7 @@ with capacitance. Each bench judges every sensor and prints the worst under the 
 name. "extracted" in the source column means that the drawn cells of the row are
 extracted. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high), ff_hot
 (ff, 1.98 V, 70 C, res and cap low). The run is `signoff run signoff/chott.toml` (at commit
-559b1b9, a clean-clone CI run) unless the run column names another configuration.
+559b1b9, a clean-clone CI run) unless the run column names another configuration or commit.
 
 The locked rows of the specification are st_min, nonlin, sens_tt, sens_corners,
 sens_trimmed, noise, pm_ota, pm_buf, power, gain_low, gain_high, gain_step, sense_pole,
@@ -86,8 +86,8 @@ the plan, its reviews and releases 2 and 3.
 | sense_pole | at least 10 kHz | 13.32 kHz | ss_cold | extracted | `gain` |
 | f_low | at most 20 Hz | 13.67 Hz | ff_hot | extracted | `gain` |
 | f_low_rise, over release 1's 3.56, 6.49, 13.84 Hz | at most 10% | +0.004% | ss_cold (tt and ff_hot lower, down to -1.26%) | extracted | `gain` |
-| model_agree | at most 2% (goal 0.5%) | 0.050% | ss_cold | model against extracted | `model` |
-| model_sens | 78.8 to 81.2 mV/K | 79.940 to 80.176 mV/K | every corner | model | `model` |
+| model_agree | at most 2% (goal 0.5%) | 0.050% | ss_cold | model against extracted | `model` at commit fd70be0 |
+| model_sens | 78.8 to 81.2 mV/K | 79.943 to 80.176 mV/K | every corner | model | `model` at commit fd70be0 |
 | change_settle, change_tone: BPO within 20 mV of rest, tone within 1%, after RST falls | at most 10 ms | 0 ms, 6 ms | tt | extracted | `modes` |
 | change_step: first cycle after a release on a zero crossing | at most 20 mV | 2.18 mV | ss_cold | extracted | `modes` |
 | wakeup_settle, wakeup_tone, after RST falls | at most 10 ms | 2 ms (tt), 8 ms (ss_cold) | | extracted | `modes` |

@@ -416,12 +416,12 @@ lock-in, and judges the worst sensor.
 
 | corner | transistors, code | model, code | agree (worst sensor) | G0 / G63, model | fL / fH, model | sense pole, model / transistors | noise 0.5-2 kHz, model / transistors |
 |---|---|---|---|---|---|---|---|
-| tt | 80.136 mV/K, 31 | 80.108 to 80.110 mV/K, 31 | 0.035% (sensor 1) | 39.92 / 80.18 | 6.49 Hz / 50.3 kHz | 14.48 / 14.58 kHz | 12.15 / 12.27 mK |
-| ss_cold | 80.213 mV/K, 31 | 80.173 to 80.176 mV/K, 31 | 0.050% (sensor 0) | 39.94 / 80.21 | 3.57 Hz / 47.3 kHz | 13.49 / 13.55 kHz | 11.03 / 11.16 mK |
-| ff_hot | 79.980 to 79.981 mV/K, 31 | 79.940 to 79.958 mV/K, 31 | 0.049% (sensor 3) | 39.90 / 80.13 | 13.68 Hz / 46.9 kHz | 14.86 / 15.15 kHz | 13.96 / 14.07 mK |
+| tt | 80.136 mV/K, 31 | 80.109 to 80.111 mV/K, 31 | 0.033% (sensor 1) | 39.92 / 80.18 | 6.49 Hz / 50.3 kHz | 14.51 / 14.58 kHz | 12.15 / 12.27 mK |
+| ss_cold | 80.213 mV/K, 31 | 80.173 to 80.176 mV/K, 31 | 0.050% (sensor 0) | 39.94 / 80.21 | 3.57 Hz / 47.3 kHz | 13.51 / 13.55 kHz | 11.03 / 11.16 mK |
+| ff_hot | 79.980 to 79.981 mV/K, 31 | 79.943 to 79.961 mV/K, 31 | 0.046% (sensor 3) | 39.90 / 80.14 | 13.68 Hz / 46.9 kHz | 14.90 / 15.15 kHz | 13.96 / 14.07 mK |
 
-(`signoff run signoff/chott.toml` at commit 559b1b9, bench `model`; sensor, mirror and
-array extracted. Every sensor of the transistors and of the model trims to code 31. The
+(`signoff run signoff/chott.toml` at commit fd70be0 in a clean-clone CI run, bench
+`model`; sensor, mirror and array extracted. Every sensor of the transistors and of the model trims to code 31. The
 model has no settle phase: it takes its parameters after the phase, and no row of the
 model judges a reset.)
 
@@ -482,8 +482,9 @@ has 54 units, the four outputs interleaved in the centre, each between two input
 ## Rows
 
 Every row of the specification and the project's own rows, from the whole run
-`signoff run signoff/chott.toml` at commit 559b1b9 in a clean-clone CI run (corners tt,
-ss_cold and ff_hot; "20 samples" rows draw mismatch at each of them), with the crossings
+`signoff run signoff/chott.toml` at commit 559b1b9 in a clean-clone CI run, unless the run
+column names another commit (corners tt, ss_cold and ff_hot; "20 samples" rows draw
+mismatch at each of them), with the crossings
 and the drawn blocks from their own configurations. "extracted" means that the sensor, the
 mirror and the array are simulated from their extracted layouts, with the mux, the
 band-pass, the buffer and the power-on hold as schematics and the drivers as the flow's netlist on extracted
@@ -513,8 +514,8 @@ the plan, its reviews and releases 2 and 3.
 | sense_pole | at least 10 kHz | 13.32 kHz | ss_cold | extracted | `gain` |
 | f_low | at most 20 Hz | 13.67 Hz | ff_hot | extracted | `gain` |
 | f_low_rise, over release 1's 3.56, 6.49, 13.84 Hz | at most 10% | +0.004% | ss_cold (tt and ff_hot lower, down to -1.26%) | extracted | `gain` |
-| model_agree | at most 2% (goal 0.5%) | 0.050% | ss_cold | model against extracted | `model` |
-| model_sens | 78.8 to 81.2 mV/K | 79.940 to 80.176 mV/K | every corner | model | `model` |
+| model_agree | at most 2% (goal 0.5%) | 0.050% | ss_cold | model against extracted | `model` at commit fd70be0 |
+| model_sens | 78.8 to 81.2 mV/K | 79.943 to 80.176 mV/K | every corner | model | `model` at commit fd70be0 |
 | change_settle, change_tone: BPO within 20 mV of rest, tone within 1%, after RST falls | at most 10 ms | 0 ms, 6 ms | tt | extracted | `modes` |
 | change_step: first cycle after a release on a zero crossing | at most 20 mV | 2.18 mV | ss_cold | extracted | `modes` |
 | wakeup_settle, wakeup_tone, after RST falls | at most 10 ms | 2 ms (tt), 8 ms (ss_cold) | | extracted | `modes` |

@@ -871,6 +871,21 @@ kHz. The next clean-clone CI took 56 min 45 s (chott 2941 s, spec 1800 s, faults
 of which the model fault's three corners, one after another, took 19 min; crossings
 421 s). Listed in `signoff/pending`.
 
+## CI over two hours
+Cause: at commit cd16e00 the clean-clone CI took 99 min 49 s here and did not finish in
+120 minutes on the CI host. The model fault, whose run gets one core (signoff gives each
+fault its share of `-j`), ran the model bench at three corners one after another, some
+650 s each, where the 64-code AC took 390 s. And this machine's 8 cores do not run 8
+simulations at 8 times the rate: one st run (5 K steps, tt) took 58 s alone, 62 s each two
+side by side, 61 to 73 s each four, 90 to 105 s each five, 150 to 167 s each six and 217
+to 232 s each eight, so four runs side by side do 3.1 to 3.4 runs' work and eight do 2.0.
+Fix: the model takes its seven gain and capacitance unknowns from 14 codes, as make
+model-mc always did (at tt 327 s against 646 s; model sensitivity 80.109 to 80.111 mV/K,
+agreement 0.033%). At commit fd70be0 the clean-clone CI took 82 min 4 s (chott 4903 s,
+its spec check 3716 s, its faults 1107 s; crossings 1135 s, run beside chott's faults),
+on a host whose spec check ran 21% slower than at cd16e00. `make test` now runs signoff
+with `-j 4` (`JOBS`), one configuration after another.
+
 ## rst_leak's operating point at ss_cold, again
 Cause: with the N replica at 81 units the clean-clone CI's rst_leak fell back to a
 transient operating point at ss_cold at reltol 1e-4 and read a leak ratio of 3.6e8.
