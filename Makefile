@@ -31,17 +31,9 @@ pending:
 layout: $(VENV_PYTHON)
 	$(VENV_PYTHON) layout/chott_layout.py $(DRAWN)
 
-# signoff runs at most JOBS simulations at a time. On this machine's 8 cores one st run
-# alone took 58 s, four side by side 61 to 73 s each and eight 217 to 232 s each (design
-# notes, "CI over two hours"): four give the most runs an hour
-JOBS ?= 4
+# chott first; the others start once it reaches its planted faults (tools/signoff_all.sh)
 signoff: layout
-	@set -e; for config in $(CONFIGS); do \
-		echo "signoff run $$config -j $(JOBS)"; \
-		start=$$(date +%s); \
-		signoff run $$config -j $(JOBS); \
-		echo "signoff run $$config: $$(( $$(date +%s) - start )) s"; \
-	done
+	bash tools/signoff_all.sh signoff/chott.toml $(filter-out signoff/chott.toml,$(CONFIGS))
 
 # GENERATED FILES
 gmid:

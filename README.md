@@ -148,14 +148,15 @@ make demo    # trim, 0.5 K tone and lock-in at tt; writes build/plots/tone_tt.pn
 make test    # pytest, the layouts, signoff/pending, signoff run on each configuration (CI)
 ```
 
-`.ci/run` on a clean clone with an empty HOME on this machine's 8 cores took 56 min 45 s
-at commit 559b1b9: `signoff run signoff/chott.toml` 2941 s (its spec check 1800 s, its
-faults 1140 s), `signoff/crossings.toml` 421 s, `signoff/chott_array.toml` 19 s,
-`signoff/chott_mirror.toml` 5 s, `signoff/chott_sense.toml` 4 s, and the virtual
-environment, pytest and the layouts the rest. The same benches on another 8-core host took
-94 min 57 s at commit 54d99b2 (chott 4835 s, its spec check 3071 s, its faults 1763 s;
-crossings 802 s). Release 2 took 19 min 13 s; the plan's 30 minutes are missed
-(`signoff/pending`, design notes "CI time with the settle path"). The last line of each
+`.ci/run` on a clean clone with an empty HOME on this machine's 8 cores took 82 min 4 s
+at commit fd70be0: `signoff run signoff/chott.toml` 4903 s (its spec check 3716 s, its
+faults 1107 s), `signoff/crossings.toml` 1135 s, run beside chott's faults,
+`signoff/chott_array.toml` 30 s, `signoff/chott_mirror.toml` 8 s,
+`signoff/chott_sense.toml` 8 s, and the virtual environment, pytest and the layouts the
+rest. `make test` runs chott first and starts the other configurations once chott reaches
+its planted faults (`tools/signoff_all.sh`). At commit cd16e00 CI took 99 min 49 s here
+and over 120 minutes on the CI host; release 2 took 19 min 13 s; the plan's 30 minutes
+are missed (`signoff/pending`, design notes "CI over two hours"). The last line of each
 `signoff run` is its verdict; only SIGNOFF PASS is signed off.
 
 Other targets: `make layout` (writes `build/gds/` for the three drawn cells), `make gmid`
@@ -203,7 +204,7 @@ at tt, into `runs/model_mc.*`; `MC_JOBS=4` runs four at a time) and `make lockin
 | `benches/` | ngspice decks, one per figure group, the shared bench sources, and the Icarus bench of the drivers |
 | `chott/` | the trim procedure, the lock-in, the trim, model, logic and flow bench drivers, the model's parameter fits, the reader of bench logs, the committed gain table and curvature |
 | `tests/` | pytest tests; `tests/cases/` holds their self-written inputs |
-| `tools/` | generators: gm/ID sweep, capacitor array, trim data, driver netlist; plots; the model's 200-draw and long-record runs |
+| `tools/` | generators: gm/ID sweep, capacitor array, trim data, driver netlist; plots; the model's 200-draw and long-record runs; the order of make test's signoff runs |
 | `tables/` | gm/ID tables written by `tools/gmid.py` |
 | `signoff/` | the configurations, the locked limits copy, the pending list and the planted faults |
 | `doc/` | the datasheet, design notes, the design review table and plots |

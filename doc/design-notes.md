@@ -873,18 +873,20 @@ of which the model fault's three corners, one after another, took 19 min; crossi
 
 ## CI over two hours
 Cause: at commit cd16e00 the clean-clone CI took 99 min 49 s here and did not finish in
-120 minutes on the CI host. The model fault, whose run gets one core (signoff gives each
-fault its share of `-j`), ran the model bench at three corners one after another, some
-650 s each, where the 64-code AC took 390 s. And this machine's 8 cores do not run 8
-simulations at 8 times the rate: one st run (5 K steps, tt) took 58 s alone, 62 s each two
-side by side, 61 to 73 s each four, 90 to 105 s each five, 150 to 167 s each six and 217
-to 232 s each eight, so four runs side by side do 3.1 to 3.4 runs' work and eight do 2.0.
+120 minutes on the CI host. Each planted fault runs in a signoff run of its own with one
+core (signoff shares `-j` out among the faults), so the model fault ran the model bench at
+three corners one after another, some 650 s each, where the 64-code AC took 390 s; once
+the spec check had ended, most cores idled, and crossings ran only after chott.
 Fix: the model takes its seven gain and capacitance unknowns from 14 codes, as make
 model-mc always did (at tt 327 s against 646 s; model sensitivity 80.109 to 80.111 mV/K,
-agreement 0.033%). At commit fd70be0 the clean-clone CI took 82 min 4 s (chott 4903 s,
-its spec check 3716 s, its faults 1107 s; crossings 1135 s, run beside chott's faults),
-on a host whose spec check ran 21% slower than at cd16e00. `make test` now runs signoff
-with `-j 4` (`JOBS`), one configuration after another.
+agreement 0.033%), and `make test` starts the other configurations, at nice 10, once
+chott reaches its faults (`tools/signoff_all.sh`). At commit fd70be0 the clean-clone CI
+took 82 min 4 s (chott 4903 s, its spec check 3716 s, its faults 1107 s; crossings
+1135 s beside chott's faults), on a host whose spec check ran 21% slower than at cd16e00.
+Tried and dropped: `-j 4`. An st deck run without signoff's init (no `ngbehavior=hsa`,
+no gmin stepping) took 58 s alone and 217 to 232 s each with eight side by side, but with
+signoff's init the same deck cut to 12 points took 69 s alone, 87 to 105 s each with four
+and 65 to 98 s each with eight: eight side by side do the most work.
 
 ## rst_leak's operating point at ss_cold, again
 Cause: with the N replica at 81 units the clean-clone CI's rst_leak fell back to a
