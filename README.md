@@ -154,7 +154,9 @@ faults 1107 s), `signoff/crossings.toml` 1135 s, run beside chott's faults,
 `signoff/chott_array.toml` 30 s, `signoff/chott_mirror.toml` 8 s,
 `signoff/chott_sense.toml` 8 s, and the virtual environment, pytest and the layouts the
 rest. `make test` runs chott first and starts the other configurations once chott reaches
-its planted faults (`tools/signoff_all.sh`). At commit cd16e00 CI took 99 min 49 s here
+its planted faults (`tools/signoff_all.sh`). The same code took 108 min 13 s at commit
+2490e1c when this host ran slower (spec check 4655 s, faults 1811 s, crossings 1750 s).
+At commit cd16e00 CI took 99 min 49 s here
 and over 120 minutes on the CI host; release 2 took 19 min 13 s; the plan's 30 minutes
 are missed (`signoff/pending`, design notes "CI over two hours"). The last line of each
 `signoff run` is its verdict; only SIGNOFF PASS is signed off.
